@@ -1,0 +1,49 @@
+PDK_ROOT ?= /opt/pdk
+export PDK_ROOT
+XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+CELLS := ota mdac_bank comparator ladder clockgen
+NETLISTS := $(CELLS:%=build/cells/%.spice)
+RTL := logic/dacyc_ctrl.sv
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+.PHONY: all netlists logic typical check tests logic-bench signoff clean
+
+all: netlists logic typical
+
+netlists: $(NETLISTS)
+
+build/cells/%.spice: cells/%.sch
+	@mkdir -p $(HOME)/.xschem build/cells
+	xschem --rcfile $(XSCHEMRC) -n -s -q -x --tcl 'set undo_type memory' -o build/cells -N $*.spice $<
+	@test -s $@
+
+logic: build/logic/dacyc_ctrl.so build/logic/dacyc_ctrl_tb.vvp
+
+# vlnggen names its library after the first .v file, and there is none
+build/logic/dacyc_ctrl.so: logic/dacyc_ctrl_cosim.sv $(RTL)
+	@rm -rf build/logic/verilator && mkdir -p build/logic/verilator
+	cd build/logic/verilator && ngspice vlnggen $(abspath logic/dacyc_ctrl_cosim.sv) $(abspath $(RTL)) > vlnggen.log 2>&1 || { cat vlnggen.log; exit 1; }
+	@test -s build/logic/verilator/.so || { cat build/logic/verilator/vlnggen.log; exit 1; }
+	mv build/logic/verilator/.so $@
+
+build/logic/dacyc_ctrl_tb.vvp: logic/dacyc_ctrl_tb.sv $(RTL)
+	@mkdir -p build/logic
+	iverilog -g2012 -Wall -o $@ $^
+
+logic-bench: build/logic/dacyc_ctrl_tb.vvp
+	vvp -n $<
+
+typical: netlists logic
+	signoff sim signoff/dacyc.toml adc_typ --corner tt
+
+tests:
+	tclsh tests/run.tcl
+
+signoff: netlists logic
+	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
+
+check: netlists logic tests signoff
+	@echo "signoff/pending:"; cat signoff/pending
+
+clean:
+	rm -rf build
