@@ -55,11 +55,12 @@ tran 0.5n 32.97u
 echo "* input code" > codes.txt
 let tclk = 166.667e-9
 let tstart = 5.5*tclk
+let vin_diff = v(inp_source) - v(inn_source)
 let k = 0
 while k < 16
   let input_time = tstart + (12*k + 0.5)*tclk
   let output_time = tstart + (12*k + 11.5)*tclk
-  meas tran input find v(inp_source,inn_source) at=$&input_time
+  meas tran input find vin_diff at=$&input_time
   let code = 0
   let bit_index = 0
   while bit_index < 10

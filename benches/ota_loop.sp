@@ -1,0 +1,188 @@
+ota_loop: dm and cm loop gain of the ota in the amplify and reset networks
+
+* supplies and common mode
+vsupply vdd 0 {vdd}
+vcmsrc vcm_src 0 {vcm}
+rcm vcm_src vcm 20
+ccm vcm 0 100p
+
+* phases, 6 MHz with a two-phase non-overlap
+.param period=166.667n edge=1n
+vphi1 phi1_src 0 pulse(0 {vdd} 85.3n {edge} {edge} 80n {period})
+vphi1b phi1b_src 0 pulse({vdd} 0 85.3n {edge} {edge} 80n {period})
+vphi2 phi2_src 0 pulse(0 {vdd} 2.5n {edge} {edge} 80n {period})
+vphi2b phi2b_src 0 pulse({vdd} 0 2.5n {edge} {edge} 80n {period})
+vclear clear_src 0 0
+rphi1 phi1_src phi1 100
+rphi1b phi1b_src phi1_b 100
+rphi2 phi2_src phi2 100
+rphi2b phi2b_src phi2_b 100
+rclear clear_src clear 100
+
+* amplify network, p-side feedback from outp to inn
+xdut inp inn outp outn vcm phi1 phi1_b phi2 phi2_b clear vdd 0 ota
+cfp outp inn 0.5p
+cfn outn inp 0.5p
+csp inn vcm 0.5p
+csn inp vcm 0.5p
+* sampling bank 1 pF plus comparators and wiring
+cloadp outp 0 1.3p
+cloadn outn 0 1.3p
+
+* loop break: Blackman's impedance method at the capacitive nodes
+* ac-shorted outputs give the open-loop impedance, so T = Z_open / Z_closed - 1
+cshortp outp vcm 1e-18
+cshortn outn vcm 1e-18
+iinjp 0 inp dc 0 ac 0.5
+iinjn 0 inn dc 0 ac -0.5
+iinjc 0 xdut.cmfb dc 0 ac 1
+
+* bench-only holds of the nodes that only capacitors and open switches reach
+* they stay open (1e15) through the transient and are set to the settled values for the ac runs
+vholdp holdp 0 {vcm}
+vholdn holdn 0 {vcm}
+vholdc holdc 0 0.7
+rholdp inp holdp 1e15 noisy=0
+rholdn inn holdn 1e15 noisy=0
+rholdc xdut.cmfb holdc 1e15 noisy=0
+
+.control
+let period = 166.667e-9
+let cycles = 24
+let t_end = cycles * period
+let t_amp = t_end - period + 80e-9
+let t_rst = t_end - 2e-9
+
+* settle the switched network with the phases running
+save v(outp) v(outn) v(inp) v(inn) v(xdut.cmfb) v(vcm) v(vdd)
+tran 0.5n $&t_end
+let out_cm = (v(outp) + v(outn)) / 2
+meas tran vcm_v find v(vcm) at=$&t_end
+meas tran vdd_v find v(vdd) at=$&t_end
+meas tran amp_inp find v(inp) at=$&t_amp
+meas tran amp_inn find v(inn) at=$&t_amp
+meas tran amp_cmfb find v(xdut.cmfb) at=$&t_amp
+meas tran amp_cm find out_cm at=$&t_amp
+meas tran rst_inp find v(inp) at=$&t_rst
+meas tran rst_inn find v(inn) at=$&t_rst
+meas tran rst_cmfb find v(xdut.cmfb) at=$&t_rst
+set vcm_v = "$&vcm_v"
+set vdd_v = "$&vdd_v"
+set amp_inp = "$&amp_inp"
+set amp_inn = "$&amp_inn"
+set amp_cmfb = "$&amp_cmfb"
+set rst_inp = "$&rst_inp"
+set rst_inn = "$&rst_inn"
+set rst_cmfb = "$&rst_cmfb"
+let amp_cm_tran_error = abs(amp_cm - vcm_v)
+echo "settled output common-mode error in the transient: $&amp_cm_tran_error V"
+
+* hold paths for the ac runs
+alter rholdp = 1e7
+alter rholdn = 1e7
+alter rholdc = 1e7
+
+* amplify network: phi2 high, phi1 low
+alter @vphi1[pulse] = [ 0 0 0 1n 1n 1u 2u ]
+alter @vphi1b[pulse] = [ $vdd_v $vdd_v 0 1n 1n 1u 2u ]
+alter @vphi2[pulse] = [ $vdd_v $vdd_v 0 1n 1n 1u 2u ]
+alter @vphi2b[pulse] = [ 0 0 0 1n 1n 1u 2u ]
+alter vholdp dc = $amp_inp
+alter vholdn dc = $amp_inn
+alter vholdc dc = $amp_cmfb
+op
+let cm_error = abs((v(outp) + v(outn)) / 2 - $vcm_v)
+set amp_cm_error = "$&cm_error"
+ac dec 20 1k 10g
+let zdm_closed = v(inp) - v(inn)
+let zcm_closed = v(xdut.cmfb)
+set closed = $curplot
+alter cshortp = 1
+alter cshortn = 1
+ac dec 20 1k 10g
+let tdm = (v(inp) - v(inn)) / {$closed}.zdm_closed - 1
+let tcm = v(xdut.cmfb) / {$closed}.zcm_closed - 1
+set amp_plot = $curplot
+alter cshortp = 1e-18
+alter cshortn = 1e-18
+
+* reset network: bank off, reset switches closed, cmfb refreshing
+alter cfp = 1e-18
+alter cfn = 1e-18
+alter csp = 1e-18
+alter csn = 1e-18
+alter cloadp = 0.3p
+alter cloadn = 0.3p
+alter @vphi1[pulse] = [ $vdd_v $vdd_v 0 1n 1n 1u 2u ]
+alter @vphi1b[pulse] = [ 0 0 0 1n 1n 1u 2u ]
+alter @vphi2[pulse] = [ 0 0 0 1n 1n 1u 2u ]
+alter @vphi2b[pulse] = [ $vdd_v $vdd_v 0 1n 1n 1u 2u ]
+alter vholdp dc = $rst_inp
+alter vholdn dc = $rst_inn
+alter vholdc dc = $rst_cmfb
+op
+let cm_error = abs((v(outp) + v(outn)) / 2 - $vcm_v)
+set rst_cm_error = "$&cm_error"
+ac dec 20 1k 10g
+let zdm_closed = v(inp) - v(inn)
+let zcm_closed = v(xdut.cmfb)
+set closed = $curplot
+alter cshortp = 1
+alter cshortn = 1
+ac dec 20 1k 10g
+let tdm = (v(inp) - v(inn)) / {$closed}.zdm_closed - 1
+let tcm = v(xdut.cmfb) / {$closed}.zcm_closed - 1
+set rst_plot = $curplot
+
+* margins at the last unity crossing, because the holds pull T down again below about 10 kHz
+* a loop with no unity crossing in one network takes the other network's figure (999 marks it)
+set dm_margin = 999
+set cm_margin = 999
+foreach net $amp_plot $rst_plot
+  setplot $net
+  let tdm_mag = mag(tdm)
+  let tcm_mag = mag(tcm)
+  let tdm_ph = 180 / pi * ph(tdm)
+  let tcm_ph = 180 / pi * ph(tcm)
+  if vecmax(tdm_mag) > 1
+    meas ac dm_f when tdm_mag=1 fall=last
+    meas ac dm_ph find tdm_ph at=$&dm_f
+    let pm = 180 + dm_ph
+    if dm_ph > 0
+      let pm = dm_ph - 180
+    end
+    if pm < $dm_margin
+      set dm_margin = "$&pm"
+    end
+  else
+    echo "$net: no dm unity crossing"
+  end
+  if vecmax(tcm_mag) > 1
+    meas ac cm_f when tcm_mag=1 fall=last
+    meas ac cm_ph find tcm_ph at=$&cm_f
+    let pm = 180 + cm_ph
+    if cm_ph > 0
+      let pm = cm_ph - 180
+    end
+    if pm < $cm_margin
+      set cm_margin = "$&pm"
+    end
+  else
+    echo "$net: no cm unity crossing"
+  end
+end
+echo "held output common-mode error: amplify $amp_cm_error V, reset $rst_cm_error V"
+
+* no figure unless both held operating points sit within 20 mV of vcm
+if $amp_cm_error < 0.02
+  if $rst_cm_error < 0.02
+    if $dm_margin < 900
+      echo "dm_phase_margin_deg = $dm_margin"
+    end
+    if $cm_margin < 900
+      echo "cm_phase_margin_deg = $cm_margin"
+    end
+  end
+end
+.endc
+.end
