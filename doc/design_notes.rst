@@ -1,0 +1,71 @@
+Design notes
+============
+
+Each entry records a failure met while the first circuit was built, its cause and
+the fix. Figures name the bench, the corner and the netlist that gave them.
+
+Logic in the converter benches
+------------------------------
+
+Icarus under d_cosim hangs
+   The converter deck with the logic as a d_cosim instance running Icarus (``ivlng``)
+   stopped making progress at random points of the transient, with no error. The
+   hang did not repeat at a fixed time, which points at the thread hand-over in the
+   Icarus shim. The converter benches now run the same register-transfer source
+   compiled by Verilator through ``ngspice vlnggen``. The self-checking logic bench
+   still runs in Icarus.
+
+Verilator ports wider than 32 bits read wrong
+   A wrapper with the 36 logic outputs on one vector port gave wrong bits above bit
+   31. The wrapper (``logic/dacyc_ctrl_cosim.sv``) splits the outputs into vectors of
+   at most 32 bits.
+
+vlnggen names its library after the first ``.v`` file
+   With SystemVerilog sources only, the library came out as ``.so``. The Makefile
+   builds in its own folder and renames the result.
+
+Switches
+--------
+
+Transmission gates at the slow corner
+   A 5 um lvt gate pair measured about 3 kΩ at 0.95 V at ss, −40 °C, 1.7 V, where the
+   body effect raises both thresholds. The pfet of every gate is twice the width of
+   its nfet, and the widths were set from the on-resistance at that corner
+   (``switch_ron`` at ss, schematic: 873 Ω loop, 873 Ω DAC, 1581 Ω input).
+
+Benches
+-------
+
+Measures on a differential voltage
+   ``meas ... find v(a,b)`` failed with "no such vector" in a deck that saves the two
+   nets separately. The benches form the difference as a vector first.
+
+Vectors lost between analyses
+   Control-language vectors belong to the plot of the analysis that made them, so a
+   later ``op`` or ``ac`` could not see the transient's results. Values that cross
+   analyses are passed as variables.
+
+Held operating point of the noise bench railed
+   The first ``noise`` run held the OTA inputs and the CMFB node at their settled
+   transient voltages and read a 394 mV output common-mode error at tt, because both
+   reach the outputs with a gain of hundreds. The R2 guard printed no value. The
+   bench now closes each hold through a 1 GH choke from a noiseless servo source that
+   keeps the output where the transient left it (within 5 mV of vcm at tt).
+
+Summing node drift in a bench that never resampled
+   With bank A amplifying every cycle for 4 us and never sampling, its summing nodes
+   drifted to 0.63 V at 85 °C. The noise bench now runs the converter's own sequence
+   (track and clear, then the banks in turn) before the small-signal runs.
+
+Integrated noise is in volts
+   ngspice's ``onoise_total`` is the rms value, not its square. The first noise
+   figure took its square root once more.
+
+Simulation time of a conversion
+   One conversion with all five blocks and the logic took about 73 s of CPU time with
+   ``reltol=1e-4 method=gear`` and about 49 s with ``reltol=1e-3`` and the default
+   trapezoidal method (tt, schematic, 2.9 us of transient holding one conversion).
+   The plan allows 30 s. Most of the time is device evaluation of 644 transistors,
+   and 27 % of the time points are rejected around the clock edges. The benches use
+   ``reltol=1e-3``, which moved ``mdac_gain`` at tt by 0.005 % (−0.2655 % against
+   −0.2707 %).
