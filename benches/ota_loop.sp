@@ -44,7 +44,15 @@ vholdn holdn 0 {vcm}
 vholdc holdc 0 0.7
 rholdp inp holdp 1e15 noisy=0
 rholdn inn holdn 1e15 noisy=0
-rholdc xdut.cmfb holdc 1e15 noisy=0
+
+* the cmfb node is held by a dc-only servo (a 1 GH choke from a noiseless source) that
+* keeps the output common mode where the transient left it; a fixed voltage through a
+* resistor lets gmin currents into the node, which the ota's gain of thousands from
+* cmfb to the outputs turns into a false common-mode error
+vcm_target cm_target 0 {vcm}
+bservo servo 0 v = v(holdc) + 10*((v(outp) + v(outn))/2 - v(cm_target))
+lservo servo servo_l 1e9
+rholdc xdut.cmfb servo_l 1e15 noisy=0
 
 .control
 let period = 166.667e-9
@@ -66,6 +74,9 @@ meas tran amp_cm find out_cm at=$&t_amp
 meas tran rst_inp find v(inp) at=$&t_rst
 meas tran rst_inn find v(inn) at=$&t_rst
 meas tran rst_cmfb find v(xdut.cmfb) at=$&t_rst
+meas tran rst_cm find out_cm at=$&t_rst
+set amp_cm = "$&amp_cm"
+set rst_cm = "$&rst_cm"
 set vcm_v = "$&vcm_v"
 set vdd_v = "$&vdd_v"
 set amp_inp = "$&amp_inp"
@@ -80,7 +91,7 @@ echo "settled output common-mode error in the transient: $&amp_cm_tran_error V"
 * hold paths for the ac runs
 alter rholdp = 1e7
 alter rholdn = 1e7
-alter rholdc = 1e7
+alter rholdc = 1
 
 * amplify network: phi2 high, phi1 low
 alter @vphi1[pulse] = [ 0 0 0 1n 1n 1u 2u ]
@@ -90,6 +101,7 @@ alter @vphi2b[pulse] = [ 0 0 0 1n 1n 1u 2u ]
 alter vholdp dc = $amp_inp
 alter vholdn dc = $amp_inn
 alter vholdc dc = $amp_cmfb
+alter vcm_target dc = $amp_cm
 op
 let cm_error = abs((v(outp) + v(outn)) / 2 - $vcm_v)
 set amp_cm_error = "$&cm_error"
@@ -120,6 +132,7 @@ alter @vphi2b[pulse] = [ $vdd_v $vdd_v 0 1n 1n 1u 2u ]
 alter vholdp dc = $rst_inp
 alter vholdn dc = $rst_inn
 alter vholdc dc = $rst_cmfb
+alter vcm_target dc = $rst_cm
 op
 let cm_error = abs((v(outp) + v(outn)) / 2 - $vcm_v)
 set rst_cm_error = "$&cm_error"

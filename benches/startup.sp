@@ -31,9 +31,9 @@ rholdc xdut.cmfb xdut.bias_cm 1e7 noisy=0
 .control
 * reference currents from a normal operating point at full supply
 op
-let tail_ref = @m.xdut.xmtail1.msky130_fd_pr__nfet_01v8[id]
-let pcasc_ref = @m.xdut.xmpcp1.msky130_fd_pr__pfet_01v8_lvt[id]
-let ncasc_ref = @m.xdut.xmncp1.msky130_fd_pr__nfet_01v8[id]
+let tail_ref = @m.xdut.xmtail.msky130_fd_pr__nfet_01v8[id]
+let pcasc_ref = @m.xdut.xmpcp.msky130_fd_pr__pfet_01v8_lvt[id]
+let ncasc_ref = @m.xdut.xmncp.msky130_fd_pr__nfet_01v8[id]
 set tail_ref = "$&tail_ref"
 set pcasc_ref = "$&pcasc_ref"
 set ncasc_ref = "$&ncasc_ref"
@@ -42,7 +42,7 @@ echo "reference currents: tail $tail_ref, pmos cascode $pcasc_ref, nmos cascode 
 
 * supply ramp with every node at zero
 alter rholdc = 1e15
-save v(outp) v(outn) v(vcm) v(phi2) v(vdd) @m.xdut.xmtail1.msky130_fd_pr__nfet_01v8[id] @m.xdut.xmpcp1.msky130_fd_pr__pfet_01v8_lvt[id] @m.xdut.xmncp1.msky130_fd_pr__nfet_01v8[id]
+save v(outp) v(outn) v(vcm) v(phi2) v(vdd) @m.xdut.xmtail.msky130_fd_pr__nfet_01v8[id] @m.xdut.xmpcp.msky130_fd_pr__pfet_01v8_lvt[id] @m.xdut.xmncp.msky130_fd_pr__nfet_01v8[id]
 tran 1n 5u uic
 
 * read at the end of the last phi2 half before 5 us, where the reset does not clamp the outputs
@@ -52,9 +52,9 @@ let t_read = phi2_end - 2n
 let out_cm = (v(outp) + v(outn)) / 2
 meas tran cm_read find out_cm at=$&t_read
 meas tran vcm_read find v(vcm) at=$&t_read
-meas tran tail_read find @m.xdut.xmtail1.msky130_fd_pr__nfet_01v8[id] at=$&t_read
-meas tran pcasc_read find @m.xdut.xmpcp1.msky130_fd_pr__pfet_01v8_lvt[id] at=$&t_read
-meas tran ncasc_read find @m.xdut.xmncp1.msky130_fd_pr__nfet_01v8[id] at=$&t_read
+meas tran tail_read find @m.xdut.xmtail.msky130_fd_pr__nfet_01v8[id] at=$&t_read
+meas tran pcasc_read find @m.xdut.xmpcp.msky130_fd_pr__pfet_01v8_lvt[id] at=$&t_read
+meas tran ncasc_read find @m.xdut.xmncp.msky130_fd_pr__nfet_01v8[id] at=$&t_read
 let tail_dev = abs(tail_read / $tail_ref - 1)
 let pcasc_dev = abs(pcasc_read / $pcasc_ref - 1)
 let ncasc_dev = abs(ncasc_read / $ncasc_ref - 1)
