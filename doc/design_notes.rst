@@ -24,6 +24,44 @@ vlnggen names its library after the first ``.v`` file
    With SystemVerilog sources only, the library came out as ``.so``. The Makefile
    builds in its own folder and renames the result.
 
+OTA
+---
+
+Residue gain short of two
+   The first OTA gave a residue gain error of −0.27 % at tt (``mdac_gain``,
+   schematic), against 0.2 %. The output at the fall of φ2e equalled the output
+   10 ns earlier, so the error was static. The gain fell from 64.6 dB at zero output
+   to about 53 dB at 0.3 V per side because the pmos cascode entered triode at the
+   1.2 V output while the current source above it had 0.4 V to spare, and the
+   cascode bias tracked the corners poorly (0.57 % at ff). The current sources got
+   wider devices, the nmos mirrors L = 2 um, and the cascode bias was rebalanced.
+   The gain is now 70 dB or more at 0.32 V per side and the error −0.043 % at tt,
+   −0.073 % at ss and −0.067 % at ff (``mdac_gain``, schematic).
+
+Replica bias after merging devices
+   Repeated unit devices were merged into single devices with fingers. A tenth-scale
+   replica then set ``bias_cm`` 27 mV off at ss, because the kit's corner threshold
+   shift depends on total width, and ``startup`` read 22 to 27 mV at ss and ff. The
+   replica is now a quarter scale with the core's finger widths (±3.6 mV).
+
+Slow common-mode loop
+   A 4.5 um CMFB control device left the common-mode loop at about 7 MHz and the
+   held common-mode error of ``ota_loop`` at 37 to 528 mV. The control device now
+   carries about half the sink current, which restores 13 to 17 MHz.
+
+False common-mode error in ``ota_loop``
+   The bench held the CMFB node through 10 MΩ, and the simulator's gmin currents
+   on the switch junctions (a few pA) moved that node by tens of µV, which the OTA's
+   gain of about 2000 from the CMFB node to the outputs turned into 10 to 20 mV of
+   held common-mode error. The CMFB node is now held by the same DC-only servo as in
+   ``noise`` (held error under 4 mV at tt, ss and ff).
+
+Dead bias
+   With the start-up device disabled in a copy of the netlist, the bias stayed at
+   zero current after the supply ramp (tail 17 pA) while the output common mode read
+   0.3 mV from vcm, because the resets tie the outputs to vcm. ``startup`` printed no
+   value, as its current check requires (tt, schematic).
+
 Switches
 --------
 
