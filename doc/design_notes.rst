@@ -62,6 +62,41 @@ Dead bias
    0.3 mV from vcm, because the resets tie the outputs to vcm. ``startup`` printed no
    value, as its current check requires (tt, schematic).
 
+Comparator
+----------
+
+Threshold mismatch from the selection switches
+   The first comparator read 91.7 mV at three sigma on the lower threshold
+   (``comp_threshold``, tt, 30 samples, schematic) against 80 mV. Offsetting each
+   device by 10 mV in turn showed that the input-selection switch and its replica on
+   the reference side gave about 12 mV each. When ``cmp`` rises, the tail falls by
+   about 0.85 V and pulls the input gates down through Cgs, and at vcm + vref/8 the
+   nfet of an lvt gate is almost off, so the mismatch of the switch resistances sets
+   how far each gate has recovered at the decision. The selection switches and
+   replicas are now single native nfets (``nfet_03v3_nvt``, 1/0.5), 2.0 to 2.9 kΩ
+   near both thresholds at every corner. This departs from the lvt transmission-gate
+   rule of the MDAC switches, which was set for their on-resistance budget. An lvt
+   gate that matches as well would load each OTA output with about 26 fF instead of
+   9 fF.
+
+Input pair that counted twice
+   The four 4/0.3 input devices were starved by the tail, so at the trip point only
+   the two with the higher gate voltage conducted and each contributed double. The
+   pair is now 2/1.5, which keeps both devices of each pair on at vref/8 apart.
+   The thresholds now read within ±31 mV at three sigma at tt, ss and ff, with a
+   systematic error under 1 mV (``comp_threshold``, 30 samples, schematic).
+
+Native devices in ``.noise``
+   ``nfet_03v3_nvt`` gives less thermal noise than kT/C predicts (48 uV against
+   70 uV at ff, 85 °C). In the noise bench it sits only on the comparator inputs and
+   moves the figure by 0.1 uV.
+
+Ladder tap settling
+   The ladder taps are one time constant of 20.7 ns. After a decision the tap dips by
+   about 13 mV and keeps 7 mV of it 20 ns later, so the plan's 20 ns settling budget
+   is not met on a strict reading. The tap is back within 1.2 mV by the next
+   decision, 166 ns later, which is the time that matters for the thresholds.
+
 Switches
 --------
 
