@@ -141,4 +141,5 @@ Simulation time of a conversion
    The plan allows 30 s. Most of the time is device evaluation of 644 transistors,
    and 27 % of the time points are rejected around the clock edges. The benches use
    ``reltol=1e-3``, which moved ``mdac_gain`` at tt by 0.005 % (−0.2655 % against
-   −0.2707 %).
+   −0.2707 %). After the OTA and comparator were reduced to about 590 transistors,
+   ``adc_typ`` at tt took 907 s for 33 us of transient, about 57 s a conversion.

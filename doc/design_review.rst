@@ -62,8 +62,9 @@ Findings of the first review
      - At ss, −40 °C, 1.7 V the body effect lifts both thresholds of a transmission
        gate near vcm, so minimum-width gates miss the 1 kΩ and 2 kΩ budgets.
      - major
-     - Every switch is an lvt transmission gate sized from its on-resistance at that
-       corner.
+     - Every MDAC switch is an lvt transmission gate sized from its on-resistance at
+       that corner. The comparators' input-selection switches are native nfets, which
+       match better near the thresholds (see the design notes).
      - ``switch_ron`` (the project's own rows ``switch_loop``, ``switch_dac`` and
        ``switch_input`` at ss) and ``residue_gain`` at ss.
    * - R7
