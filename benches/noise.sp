@@ -12,8 +12,6 @@ noise: input-referred noise of the converter from .noise of the mdac plus kT/C
 .include ../spice/mdac.spice
 .options sparse
 
-.param cs_side=1p cf_side=0.5p
-
 vsupply vdd 0 {vdd}
 vcmsrc vcm_src 0 {vcm}
 rcm vcm_src vcm 20
@@ -133,40 +131,24 @@ meas tran vdd_meas find v(vdd) at=$&t_end
 set vdd_v = "$&vdd_meas"
 * the settled values of the held nets, in the amplify phase and at the end of the reset
 meas tran amp_h1 find v(xcore.ota_inp) at=$&t_amp
-meas tran rst_h1 find v(xcore.ota_inp) at=$&t_rst
 set amp_h1 = "$&amp_h1"
-set rst_h1 = "$&rst_h1"
 meas tran amp_h2 find v(xcore.ota_inn) at=$&t_amp
-meas tran rst_h2 find v(xcore.ota_inn) at=$&t_rst
 set amp_h2 = "$&amp_h2"
-set rst_h2 = "$&rst_h2"
 meas tran amp_h3 find v(xcore.xamp.cmfb) at=$&t_amp
 meas tran rst_h3 find v(xcore.xamp.cmfb) at=$&t_rst
 set amp_h3 = "$&amp_h3"
 set rst_h3 = "$&rst_h3"
-meas tran amp_h4 find v(xcore.xbank_a.top_p) at=$&t_amp
 meas tran rst_h4 find v(xcore.xbank_a.top_p) at=$&t_rst
-set amp_h4 = "$&amp_h4"
 set rst_h4 = "$&rst_h4"
-meas tran amp_h5 find v(xcore.xbank_a.top_n) at=$&t_amp
 meas tran rst_h5 find v(xcore.xbank_a.top_n) at=$&t_rst
-set amp_h5 = "$&amp_h5"
 set rst_h5 = "$&rst_h5"
-meas tran amp_h6 find v(xcore.xbank_a.cf_bottom_p) at=$&t_amp
 meas tran rst_h6 find v(xcore.xbank_a.cf_bottom_p) at=$&t_rst
-set amp_h6 = "$&amp_h6"
 set rst_h6 = "$&rst_h6"
-meas tran amp_h7 find v(xcore.xbank_a.cf_bottom_n) at=$&t_amp
 meas tran rst_h7 find v(xcore.xbank_a.cf_bottom_n) at=$&t_rst
-set amp_h7 = "$&amp_h7"
 set rst_h7 = "$&rst_h7"
-meas tran amp_h8 find v(xcore.xbank_b.top_p) at=$&t_amp
 meas tran rst_h8 find v(xcore.xbank_b.top_p) at=$&t_rst
-set amp_h8 = "$&amp_h8"
 set rst_h8 = "$&rst_h8"
-meas tran amp_h9 find v(xcore.xbank_b.top_n) at=$&t_amp
 meas tran rst_h9 find v(xcore.xbank_b.top_n) at=$&t_rst
-set amp_h9 = "$&amp_h9"
 set rst_h9 = "$&rst_h9"
 let kt = 1.380649e-23 * (celsius + 273.15)
 * values that later plots need travel as variables
@@ -203,7 +185,6 @@ let held_error = abs((v(outp) + v(outn))/2 - $amp_out_cm)
 echo "amplify network: output common mode held within $&held_error V of the transient"
 set amp_cm_error_s = "$&amp_cm_error"
 noise v(sample) vnoise_ref dec 20 1k 20g
-echo "integrated in plot $curplot"
 let step_noise = onoise_total
 set step_noise_s = "$&step_noise"
 
@@ -256,8 +237,8 @@ let cs_total = 1e-12
 * sum over the steps: input sample, then each step's sampled output and reset charge
 let input_sample = sqrt(2*kt/cs_total)
 let step_uv = 1e6 * step_noise
-let reset_at_input_uv = 1e6 * reset_noise
-let reset_at_output_uv = reset_at_input_uv * c_in / cf
+let reset_at_ota_uv = 1e6 * reset_noise
+let reset_at_output_uv = reset_at_ota_uv * c_in / cf
 let steps_var = 0
 let j = 1
 while j <= 8
@@ -270,7 +251,7 @@ let total_uv = 1e6 * sqrt(input_sample^2 + steps_var)
 let amp_cm_error_mv = 1000 * amp_cm_error
 let rst_cm_error_mv = 1000 * rst_cm_error
 print celsius amp_cm_error_mv rst_cm_error_mv
-print input_sample_uv step_uv reset_at_input_uv c_in_ff reset_at_output_uv steps_uv
+print input_sample_uv step_uv reset_at_ota_uv c_in_ff reset_at_output_uv steps_uv
 * no figure unless both held operating points sit within 20 mV of vcm
 if amp_cm_error < 0.02
   if rst_cm_error < 0.02
