@@ -61,16 +61,13 @@ meas tran l_lead trig v(l_cmp) val=$&half rise=1 td=$&t_long targ v(l_phi2) val=
 * supply power of both instances over one period, halved
 meas tran i_avg avg i(vdd) from=186.667n to=353.333n
 
-let s_gap = (s_gap12 + s_gap21 - abs(s_gap12 - s_gap21))/2
-let l_gap = (l_gap12 + l_gap21 - abs(l_gap12 - l_gap21))/2
-let s_gap_max = (s_gap12 + s_gap21 + abs(s_gap12 - s_gap21))/2
-let l_gap_max = (l_gap12 + l_gap21 + abs(l_gap12 - l_gap21))/2
-
-let window_min_ns = 1e9*(s_window + l_window - abs(s_window - l_window))/2
-let nonoverlap_min_ns = 1e9*(s_gap + l_gap - abs(s_gap - l_gap))/2
-let nonoverlap_max_ns = 1e9*(s_gap_max + l_gap_max + abs(s_gap_max - l_gap_max))/2
-let phi2_delay_ns = 1e9*(s_delay + l_delay - abs(s_delay - l_delay))/2
-let cmp_lead_ns = 1e9*(s_lead + l_lead - abs(s_lead - l_lead))/2
+define smaller(a, b) (a + b - abs(a - b)) / 2
+define larger(a, b) (a + b + abs(a - b)) / 2
+let window_min_ns = 1e9*smaller(s_window, l_window)
+let nonoverlap_min_ns = 1e9*smaller(smaller(s_gap12, s_gap21), smaller(l_gap12, l_gap21))
+let nonoverlap_max_ns = 1e9*larger(larger(s_gap12, s_gap21), larger(l_gap12, l_gap21))
+let phi2_delay_ns = 1e9*smaller(s_delay, l_delay)
+let cmp_lead_ns = 1e9*smaller(s_lead, l_lead)
 let cmp_after_phi2e_ns = 1e9*s_cmp_late
 let cmp_after_clk_ns = 1e9*s_cmp_hold
 let power_uw = -1e6*i_avg*supply/2

@@ -85,7 +85,8 @@ let error_high_mv = 1e3*($start_high + 0.5m*index_high - 0.25m - 0.2)
 let error_low_mv = 1e3*($start_low + 0.5m*index_low - 0.25m + 0.2)
 let decision_high = fine_high - 80n - 60n*index_high
 let decision_low = fine_low - 80n - 60n*index_low
-let decision_ns = 1e9*(decision_high + decision_low + abs(decision_high - decision_low))/2
+define larger(a, b) (a + b + abs(a - b)) / 2
+let decision_ns = 1e9*larger(decision_high, decision_low)
 let ladder_ua = -1e6*$ladder_ua
 
 echo "error_high_mv = $&error_high_mv"

@@ -65,7 +65,8 @@ meas tran in0 find vin_diff at=$&t_in0
 meas tran in1 find vin_diff at=$&t_in1
 let gain = (out0 - out1)/(in0 - in1)
 let gain_error_pct = 100*(gain/2 - 1)
-let amplify_ns = 1e9*(window0 + window1 - abs(window0 - window1))/2
+define smaller(a, b) (a + b - abs(a - b)) / 2
+let amplify_ns = 1e9*smaller(window0, window1)
 let clk_duty_low_pct = 100*clk_low/tclk
 print clk_duty_low_pct gain
 print gain_error_pct amplify_ns

@@ -166,7 +166,8 @@ alter @vphi2[pulse] = [ $vdd_v $vdd_v 0 1n 1n 1u 2u ]
 alter @vphi2b[pulse] = [ 0 0 0 1n 1n 1u 2u ]
 alter @vphi2e[pulse] = [ $vdd_v $vdd_v 0 1n 1n 1u 2u ]
 alter @vphi2eb[pulse] = [ 0 0 0 1n 1n 1u 2u ]
-* the ota inputs, the cmfb node and bank A are held; bank B's tops sit on vcm through phi2e
+* the ota inputs and the cmfb node are held, and bank A reaches them through its closed
+* switches; bank B's tops sit on vcm through phi2e
 alter vh1 dc = $amp_h1
 alter vh2 dc = $amp_h2
 alter vh3 dc = $amp_h3

@@ -149,6 +149,8 @@ set rst_plot = $curplot
 
 * margins at the last unity crossing, because the holds pull T down again below about 10 kHz
 * a loop with no unity crossing in one network takes the other network's figure (999 marks it)
+* phase margin from a phase in (-180, 180] degrees
+define margin(ph) 180 + ph - 360*(ph gt 0)
 set dm_margin = 999
 set cm_margin = 999
 foreach net $amp_plot $rst_plot
@@ -160,10 +162,7 @@ foreach net $amp_plot $rst_plot
   if vecmax(tdm_mag) > 1
     meas ac dm_f when tdm_mag=1 fall=last
     meas ac dm_ph find tdm_ph at=$&dm_f
-    let pm = 180 + dm_ph
-    if dm_ph > 0
-      let pm = dm_ph - 180
-    end
+    let pm = margin(dm_ph)
     if pm < $dm_margin
       set dm_margin = "$&pm"
     end
@@ -173,10 +172,7 @@ foreach net $amp_plot $rst_plot
   if vecmax(tcm_mag) > 1
     meas ac cm_f when tcm_mag=1 fall=last
     meas ac cm_ph find tcm_ph at=$&cm_f
-    let pm = 180 + cm_ph
-    if cm_ph > 0
-      let pm = cm_ph - 180
-    end
+    let pm = margin(cm_ph)
     if pm < $cm_margin
       set cm_margin = "$&pm"
     end
