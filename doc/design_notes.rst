@@ -35,8 +35,12 @@ Residue gain short of two
    1.2 V output while the current source above it had 0.4 V to spare, and the
    cascode bias tracked the corners poorly (0.57 % at ff). The current sources got
    wider devices, the nmos mirrors L = 2 um, and the cascode bias was rebalanced.
-   The gain is now 70 dB or more at 0.32 V per side and the error −0.043 % at tt,
-   −0.073 % at ss and −0.067 % at ff (``mdac_gain``, schematic).
+   The large-signal gain at 0.32 V per side then rose above 70 dB, and the error read
+   −0.043 % at tt, −0.073 % at ss and −0.067 % at ff (``mdac_gain``, schematic, with
+   the first comparator as load). With the present comparator the error reads
+   −0.047 % to −0.085 %, worst at ff (``mdac_gain`` at tt, ss and ff, schematic, in
+   the fresh-clone ``make check``). The small-signal gain at ff is short of the
+   plan's 67 dB and stands in the pending list.
 
 Replica bias after merging devices
    Repeated unit devices were merged into single devices with fingers. A tenth-scale
