@@ -48,14 +48,23 @@ vinn_source inn_source 0 pwl(0 {vcm-v0/2}
 
 .control
 save v(inp_source) v(inn_source) v(data9) v(data8) v(data7) v(data6) v(data5) v(data4) v(data3) v(data2) v(data1) v(data0)
++ v(step17) v(step16) v(step15) v(step14) v(step13) v(step12) v(step11) v(step10) v(step9)
++ v(step8) v(step7) v(step6) v(step5) v(step4) v(step3) v(step2) v(step1) v(step0)
++ v(xconverter.outp) v(xconverter.outn) v(vcm) v(xconverter.phi2e)
 + v(vdd) v(refp_source) v(refn_source) v(cm_source) i(vsupply) i(vrefp_source) i(vrefn_source) i(vcm_source)
-tran 0.5n 32.97u
 
-* one line a conversion: input, code
-echo "* input code" > codes.txt
+* the step limit defaults to tstep (0.5 ns), and 2 ns takes another quarter off
+* the cpu time with the same codes because every clock edge is a breakpoint
+tran 0.5n 34.97u 0 2n
+
+* one line a conversion: input, code, step codes, output common-mode error
+echo "* input code steps cm_error_mv" > codes.txt
 let tclk = 166.667e-9
-let tstart = 5.5*tclk
+let tstart = 17.5*tclk
 let vin_diff = v(inp_source) - v(inn_source)
+let out_cm_error = (v(xconverter.outp) + v(xconverter.outn))/2 - v(vcm)
+meas tran supply find v(vdd) at=10n
+let half = supply/2
 let k = 0
 while k < 16
   let input_time = tstart + (12*k + 0.5)*tclk
@@ -68,7 +77,27 @@ while k < 16
     let code = code + (level gt 0.8)*2^bit_index
     let bit_index = bit_index + 1
   end
-  echo "$&input $&code" >> codes.txt
+  let steps = 0
+  let bit_index = 0
+  while bit_index < 18
+    meas tran level find v(step$&bit_index) at=$&output_time
+    let steps = steps + (level gt 0.8)*2^bit_index
+    let bit_index = bit_index + 1
+  end
+
+  * output common mode as step 1 is frozen (phi2e falls in cycle 2)
+  let amplify_start = tstart + (12*k + 2)*tclk
+
+  * a failed meas keeps its last value, so a marker that the code scripts refuse
+  * is written instead
+  let amplify_cm = 1e3
+  meas tran amplify_cm find out_cm_error when v(xconverter.phi2e)=$&half fall=1 td=$&amplify_start
+  let cm_error_mv = amplify_cm*1000
+  if amplify_cm < 1e3
+    echo "$&input $&code $&steps $&cm_error_mv" >> codes.txt
+  else
+    echo "$&input $&code $&steps unmeasured" >> codes.txt
+  end
   let k = k + 1
 end
 

@@ -1,7 +1,15 @@
 * converter testbench network: supply, references, clock, reset and the converter
 
-.param tclk=166.667n warmup=5
-.param tstart={(warmup+0.5)*tclk}
+.param tclk=166.667n warmup=5 settle=1
+.param trelease={(warmup+0.5)*tclk}
+
+* measuring starts after settle whole conversions, because the first one after
+* reset runs with the output common mode about 60 mV below vcm at tt
+.param tstart={trelease+12*settle*tclk}
+
+* klu takes a quarter off the cpu time of a conversion with the same codes, and
+* these benches run no .noise, which klu breaks
+.options klu
 
 vsupply vdd 0 {vdd}
 
@@ -22,7 +30,7 @@ rclock clock_source clk 50
 cclock clk 0 50f
 
 * reset released 10 ns after a falling clock edge, so cycle 0 is whole
-vreset reset_source 0 pwl(0 0 {tstart+10n} 0 {tstart+11n} {vdd})
+vreset reset_source 0 pwl(0 0 {trelease+10n} 0 {trelease+11n} {vdd})
 rreset reset_source rst_n 1k
 
 * differential input through 50 ohm per side

@@ -7,7 +7,7 @@ if {[llength $argv] != 1} {
 }
 if {[catch {
     set vref [codes::reference]
-    set worst [codes::max_error [codes::read [lindex $argv 0] 2] $vref]
+    set worst [codes::max_error [codes::read [lindex $argv 0] {input code steps cm_error_mv} input] $vref]
 } message]} {
     puts stderr "code_error: $message"
     exit 1

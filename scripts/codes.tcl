@@ -1,4 +1,7 @@
-namespace eval codes {}
+namespace eval codes {
+    # output common mode from vcm as step 1 is frozen
+    variable cm_limit_mv 20
+}
 
 # half-scale code 511 at zero input, one lsb is vref/512
 proc codes::lsb {vref} {
@@ -15,21 +18,47 @@ proc codes::reference {} {
         error "SIGNOFF_VREF is not set"
     }
     set vref $::env(SIGNOFF_VREF)
-    if {![string is double -strict $vref] || $vref <= 0} {
+    if {![codes::number $vref] || $vref <= 0} {
         error "SIGNOFF_VREF is not a positive number: $vref"
     }
     return $vref
 }
 
-# rows of numbers, skipping blank lines and lines that start with *
-proc codes::read {path columns} {
+# plain decimal numbers only, so nan, inf, hex and overflow are refused
+proc codes::number {field} {
+    if {![regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $field]} {
+        return 0
+    }
+    return [expr {![string match -nocase *inf* [expr {double($field)}]]}]
+}
+
+# d_j of a packed step-code word, d1 in bits 17:16
+proc codes::step {steps j} {
+    return [expr {(int($steps) >> (2 * (9 - $j))) & 3}]
+}
+
+# the overlapped sum that data must equal: d_j weighted 2^(9-j)
+proc codes::sum {steps} {
+    set total 0
+    for {set j 1} {$j <= 9} {incr j} {
+        incr total [expr {[codes::step $steps $j] << (9 - $j)}]
+    }
+    return $total
+}
+
+# one dict per conversion, keyed by column name
+# two rows with equal key columns are refused as a repeated conversion
+proc codes::read {path columns keys} {
+    variable cm_limit_mv
     if {![file readable $path]} {
         error "no code file at $path"
     }
     set stream [open $path]
     set text [::read $stream]
     close $stream
+
     set rows {}
+    set seen [dict create]
     set number 0
     foreach line [split $text \n] {
         incr number
@@ -37,20 +66,63 @@ proc codes::read {path columns} {
         if {$line eq "" || [string index $line 0] eq "*"} {
             continue
         }
+        set where "$path:$number"
         set fields [regexp -all -inline {\S+} $line]
-        if {[llength $fields] != $columns} {
-            error "$path:$number: expected $columns fields, found '$line'"
+        if {[llength $fields] != [llength $columns]} {
+            error "$where: expected [llength $columns] fields ($columns), found '$line'"
         }
-        foreach field $fields {
-            if {![string is double -strict $field]} {
-                error "$path:$number: '$field' is not a number"
+        set row [dict create]
+        foreach name $columns field $fields {
+            if {![codes::number $field]} {
+                error "$where: $name '$field' is not a number"
+            }
+            dict set row $name [expr {double($field)}]
+        }
+
+        # codes and step words are whole numbers
+        foreach {name top} {code 1022 forced 3 steps 262143} {
+            if {![dict exists $row $name]} {
+                continue
+            }
+            set value [dict get $row $name]
+            if {$value != round($value) || $value < 0 || $value > $top} {
+                error "$where: $name '[lindex $fields [lsearch $columns $name]]' is not a whole number from 0 to $top"
+            }
+            dict set row $name [expr {int($value)}]
+        }
+
+        if {[dict exists $row steps]} {
+            set steps [dict get $row steps]
+            set digits {}
+            for {set j 1} {$j <= 9} {incr j} {
+                set d [codes::step $steps $j]
+                if {$d == 3} {
+                    error "$where: step $j holds 11, which no comparator pair gives"
+                }
+                lappend digits [format %d%d [expr {$d >> 1}] [expr {$d & 1}]]
+            }
+            set code [dict get $row code]
+            if {$code != [codes::sum $steps]} {
+                error "$where: data $code is not the overlapped sum [codes::sum $steps] of the step codes [join $digits { }]"
             }
         }
-        set code [lindex $fields 1]
-        if {$code != round($code) || $code < 0 || $code > 1022} {
-            error "$path:$number: '$code' is not a code from 0 to 1022"
+
+        if {[dict exists $row cm_error_mv]} {
+            set cm [dict get $row cm_error_mv]
+            if {abs($cm) > $cm_limit_mv} {
+                error "$where: output common mode is $cm mV from vcm after the first amplify phase, more than $cm_limit_mv mV"
+            }
         }
-        lappend rows $fields
+
+        set key {}
+        foreach name $keys {
+            lappend key [dict get $row $name]
+        }
+        if {[dict exists $seen $key]} {
+            error "$where: repeats the conversion of line [dict get $seen $key] ($keys $key)"
+        }
+        dict set seen $key $number
+        lappend rows $row
     }
     if {[llength $rows] == 0} {
         error "$path holds no conversion"
@@ -61,15 +133,10 @@ proc codes::read {path columns} {
 proc codes::max_error {rows vref} {
     set worst 0
     foreach row $rows {
-        lassign $row input code
-        set worst [expr {max($worst, abs($code - [codes::ideal $input $vref]))}]
+        set error [expr {abs([dict get $row code] - [codes::ideal [dict get $row input] $vref])}]
+        set worst [expr {max($worst, $error)}]
     }
     return $worst
-}
-
-# d_j of a packed step-code word, d1 in bits 17:16
-proc codes::step {steps j} {
-    return [expr {(int($steps) >> (2 * (9 - $j))) & 3}]
 }
 
 # +0.2 V: 10 then 00, 01 then 10; -0.2 V: 01 then 00, 00 then 10
@@ -88,7 +155,7 @@ proc codes::implied_second {input forced vref} {
 proc codes::disagreement {rows vref} {
     set pairs [dict create]
     foreach row $rows {
-        lassign $row input code forced steps
+        dict with row {}
         if {abs(abs($input) - $vref / 4.0) > 0.001} {
             error "input $input is not plus or minus vref/4"
         }

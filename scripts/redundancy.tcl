@@ -8,7 +8,7 @@ if {[llength $argv] != 1} {
 }
 if {[catch {
     set vref [codes::reference]
-    set result [codes::disagreement [codes::read [lindex $argv 0] 4] $vref]
+    set result [codes::disagreement [codes::read [lindex $argv 0] {input code forced steps cm_error_mv} {input forced}] $vref]
 } message]} {
     puts stderr "redundancy: $message"
     exit 1
