@@ -1,74 +1,282 @@
-mdac_gain: residue gain from two after a 75 ns amplify window, mdac in the converter
-* The mdac runs inside the whole converter: the clock generator drives it, both
-* comparators load its outputs, and the logic in test mode forces d1 = 01, so step 1
-* amplifies the held input by two with the DAC at vcm. The output is read when phi2e
-* falls, the instant the sampling bank freezes it. Two conversions at plus and minus
-* 0.3 V give the gain from their difference, so offset and common charge cancel.
+mdac_gain: residue gain of both banks after a 75 ns amplify window
 .include ../spice/mdac.spice
-.include ../spice/dacyc.spice
-.include converter_sources.spice
 
-.param vin=0.3
+.param tclk=166.667n warmup=6
+.param tzero={(warmup+0.5)*tclk}
+.param clk_delay=0 clk_high={tclk/2-1n} marker_delay=0
 
-vtest_force test_force 0 {vdd}
-vtest_code1 test_code1 0 0
-vtest_code0 test_code0 0 {vdd}
+vsupply vdd 0 {vdd}
+vrefp_source refp_source 0 {vcm+vref/2}
+rrefp refp_source vrefp 20
+crefp vrefp 0 100p
+vrefn_source refn_source 0 {vcm-vref/2}
+rrefn refn_source vrefn 20
+crefn vrefn 0 100p
+vcm_source cm_source 0 {vcm}
+rcm cm_source vcm 20
+ccm vcm 0 100p
 
-* plus vin in conversion 0, minus vin in conversion 1
-vinp_source inp_source 0 pwl(0 {vcm+vin/2}
-+ {tstart+11*tclk+20n} {vcm+vin/2} {tstart+11*tclk+21n} {vcm-vin/2})
-vinn_source inn_source 0 pwl(0 {vcm-vin/2}
-+ {tstart+11*tclk+20n} {vcm-vin/2} {tstart+11*tclk+21n} {vcm+vin/2})
+* 6 MHz clk through 50 ohm; cycle k starts at its falling edge, tzero + k*tclk
+vclock clock_source 0 pulse(0 {vdd} {clk_delay} 1n 1n {clk_high} {tclk})
+rclock clock_source clk 50
+cclock clk 0 50f
+xclock clk phi1 phi1_b phi2 phi2_b phi2e phi2e_b cmp vdd 0 clockgen
+
+* time-step marker, a bench-only source that touches no circuit. Its corners every
+* 0.2 ns from 0.3 ns before the fall of phi2e force short time steps there, so that
+* phi2e falling, the sampling switches opening and cmp rising never share one step.
+* When they did, part of the comparator kick leaked into the sampling bank (bank b read
+* -0.27 % at tt, against -0.05 % with 0.02 ns steps everywhere).
+vmarker marker 0 pwl(0 0 0.2n 1 0.4n 0 0.6n 1 0.8n 0 {tclk} 0) r=0 td={marker_delay}
+rmarker marker 0 1k
+
+* cases, one a line: track cycle, held input, codes of the steps that follow
+*  0  +0.40  a 01, b 10      20   0.00  a 00              37  +0.80  a 10
+*  3  -0.40  a 01, b 00      22  -0.80  a 00              39   0.00  a 10
+*  6  +0.30  a 01            24  -0.10  a 00              41  +0.70  a 10
+*  8  -0.30  a 01            26  -0.70  a 00              43  +0.10  a 10
+* 10  +0.15  a 01, b 01, a 10, b 01                       45  +0.35  a 01, b 10
+* 15  -0.15  a 01, b 01, a 00, b 01                       48  +0.05  a 01, b 10
+*                            28  -0.05  a 01, b 00        51   0.00  a 01, b 10
+*                            31  -0.35  a 01, b 00
+*                            34   0.00  a 01, b 00
+* Every bank b case needs an input that only a fresh sample gives, because a held
+* residue that is a multiple of 0.2 V never doubles into plus or minus 0.6 V.
+
+* differential input through 50 ohm per side; it moves one cycle ahead of each
+* track cycle, while bank a holds and the comparators look at the residue
+.func at(k) {tzero+0.5n+k*tclk}
+.param te=0.3n
+vinp_source inp_source 0 pwl(0 {vcm+0.2}
++ {at(2)} {vcm+0.2} {at(2)+1n} {vcm-0.2} {at(5)} {vcm-0.2} {at(5)+1n} {vcm+0.15}
++ {at(7)} {vcm+0.15} {at(7)+1n} {vcm-0.15} {at(9)} {vcm-0.15} {at(9)+1n} {vcm+0.075}
++ {at(14)} {vcm+0.075} {at(14)+1n} {vcm-0.075} {at(19)} {vcm-0.075} {at(19)+1n} {vcm}
++ {at(21)} {vcm} {at(21)+1n} {vcm-0.4} {at(23)} {vcm-0.4} {at(23)+1n} {vcm-0.05}
++ {at(25)} {vcm-0.05} {at(25)+1n} {vcm-0.35} {at(27)} {vcm-0.35} {at(27)+1n} {vcm-0.025}
++ {at(30)} {vcm-0.025} {at(30)+1n} {vcm-0.175} {at(33)} {vcm-0.175} {at(33)+1n} {vcm}
++ {at(36)} {vcm} {at(36)+1n} {vcm+0.4} {at(38)} {vcm+0.4} {at(38)+1n} {vcm}
++ {at(40)} {vcm} {at(40)+1n} {vcm+0.35} {at(42)} {vcm+0.35} {at(42)+1n} {vcm+0.05}
++ {at(44)} {vcm+0.05} {at(44)+1n} {vcm+0.175} {at(47)} {vcm+0.175} {at(47)+1n} {vcm+0.025}
++ {at(50)} {vcm+0.025} {at(50)+1n} {vcm})
+vinn_source inn_source 0 pwl(0 {vcm-0.2}
++ {at(2)} {vcm-0.2} {at(2)+1n} {vcm+0.2} {at(5)} {vcm+0.2} {at(5)+1n} {vcm-0.15}
++ {at(7)} {vcm-0.15} {at(7)+1n} {vcm+0.15} {at(9)} {vcm+0.15} {at(9)+1n} {vcm-0.075}
++ {at(14)} {vcm-0.075} {at(14)+1n} {vcm+0.075} {at(19)} {vcm+0.075} {at(19)+1n} {vcm}
++ {at(21)} {vcm} {at(21)+1n} {vcm+0.4} {at(23)} {vcm+0.4} {at(23)+1n} {vcm+0.05}
++ {at(25)} {vcm+0.05} {at(25)+1n} {vcm+0.35} {at(27)} {vcm+0.35} {at(27)+1n} {vcm+0.025}
++ {at(30)} {vcm+0.025} {at(30)+1n} {vcm+0.175} {at(33)} {vcm+0.175} {at(33)+1n} {vcm}
++ {at(36)} {vcm} {at(36)+1n} {vcm-0.4} {at(38)} {vcm-0.4} {at(38)+1n} {vcm}
++ {at(40)} {vcm} {at(40)+1n} {vcm-0.35} {at(42)} {vcm-0.35} {at(42)+1n} {vcm-0.05}
++ {at(44)} {vcm-0.05} {at(44)+1n} {vcm-0.175} {at(47)} {vcm-0.175} {at(47)+1n} {vcm-0.025}
++ {at(50)} {vcm-0.025} {at(50)+1n} {vcm})
+rinp inp_source inp 50
+rinn inn_source inn 50
+cinp inp 0 200f
+cinn inn 0 200f
+
+* logic levels 0.5 ns after each falling clk edge, 0.3 ns edges through 100 ohm
+* clear, track and look_input are high through the warm-up and every track cycle
+* as in the converter; each track cycle takes the code of the step after it
+vtrack track_source 0 pwl(0 {vdd}
++ {at(1)} {vdd} {at(1)+te} 0 {at(3)} 0 {at(3)+te} {vdd} {at(4)} {vdd} {at(4)+te} 0
++ {at(6)} 0 {at(6)+te} {vdd} {at(7)} {vdd} {at(7)+te} 0
++ {at(8)} 0 {at(8)+te} {vdd} {at(9)} {vdd} {at(9)+te} 0
++ {at(10)} 0 {at(10)+te} {vdd} {at(11)} {vdd} {at(11)+te} 0
++ {at(15)} 0 {at(15)+te} {vdd} {at(16)} {vdd} {at(16)+te} 0
++ {at(20)} 0 {at(20)+te} {vdd} {at(21)} {vdd} {at(21)+te} 0
++ {at(22)} 0 {at(22)+te} {vdd} {at(23)} {vdd} {at(23)+te} 0
++ {at(24)} 0 {at(24)+te} {vdd} {at(25)} {vdd} {at(25)+te} 0
++ {at(26)} 0 {at(26)+te} {vdd} {at(27)} {vdd} {at(27)+te} 0
++ {at(28)} 0 {at(28)+te} {vdd} {at(29)} {vdd} {at(29)+te} 0
++ {at(31)} 0 {at(31)+te} {vdd} {at(32)} {vdd} {at(32)+te} 0
++ {at(34)} 0 {at(34)+te} {vdd} {at(35)} {vdd} {at(35)+te} 0
++ {at(37)} 0 {at(37)+te} {vdd} {at(38)} {vdd} {at(38)+te} 0
++ {at(39)} 0 {at(39)+te} {vdd} {at(40)} {vdd} {at(40)+te} 0
++ {at(41)} 0 {at(41)+te} {vdd} {at(42)} {vdd} {at(42)+te} 0
++ {at(43)} 0 {at(43)+te} {vdd} {at(44)} {vdd} {at(44)+te} 0
++ {at(45)} 0 {at(45)+te} {vdd} {at(46)} {vdd} {at(46)+te} 0
++ {at(48)} 0 {at(48)+te} {vdd} {at(49)} {vdd} {at(49)+te} 0
++ {at(51)} 0 {at(51)+te} {vdd} {at(52)} {vdd} {at(52)+te} 0)
+vselect_a select_a_source 0 pwl(0 0
++ {at(1)} 0 {at(1)+te} {vdd} {at(2)} {vdd} {at(2)+te} 0
++ {at(4)} 0 {at(4)+te} {vdd} {at(5)} {vdd} {at(5)+te} 0
++ {at(7)} 0 {at(7)+te} {vdd} {at(8)} {vdd} {at(8)+te} 0
++ {at(9)} 0 {at(9)+te} {vdd} {at(10)} {vdd} {at(10)+te} 0
++ {at(11)} 0 {at(11)+te} {vdd} {at(12)} {vdd} {at(12)+te} 0
++ {at(13)} 0 {at(13)+te} {vdd} {at(14)} {vdd} {at(14)+te} 0
++ {at(16)} 0 {at(16)+te} {vdd} {at(17)} {vdd} {at(17)+te} 0
++ {at(18)} 0 {at(18)+te} {vdd} {at(19)} {vdd} {at(19)+te} 0
++ {at(21)} 0 {at(21)+te} {vdd} {at(22)} {vdd} {at(22)+te} 0
++ {at(23)} 0 {at(23)+te} {vdd} {at(24)} {vdd} {at(24)+te} 0
++ {at(25)} 0 {at(25)+te} {vdd} {at(26)} {vdd} {at(26)+te} 0
++ {at(27)} 0 {at(27)+te} {vdd} {at(28)} {vdd} {at(28)+te} 0
++ {at(29)} 0 {at(29)+te} {vdd} {at(30)} {vdd} {at(30)+te} 0
++ {at(32)} 0 {at(32)+te} {vdd} {at(33)} {vdd} {at(33)+te} 0
++ {at(35)} 0 {at(35)+te} {vdd} {at(36)} {vdd} {at(36)+te} 0
++ {at(38)} 0 {at(38)+te} {vdd} {at(39)} {vdd} {at(39)+te} 0
++ {at(40)} 0 {at(40)+te} {vdd} {at(41)} {vdd} {at(41)+te} 0
++ {at(42)} 0 {at(42)+te} {vdd} {at(43)} {vdd} {at(43)+te} 0
++ {at(44)} 0 {at(44)+te} {vdd} {at(45)} {vdd} {at(45)+te} 0
++ {at(46)} 0 {at(46)+te} {vdd} {at(47)} {vdd} {at(47)+te} 0
++ {at(49)} 0 {at(49)+te} {vdd} {at(50)} {vdd} {at(50)+te} 0
++ {at(52)} 0 {at(52)+te} {vdd} {at(53)} {vdd} {at(53)+te} 0)
+vselect_b select_b_source 0 pwl(0 0
++ {at(2)} 0 {at(2)+te} {vdd} {at(3)} {vdd} {at(3)+te} 0
++ {at(5)} 0 {at(5)+te} {vdd} {at(6)} {vdd} {at(6)+te} 0
++ {at(12)} 0 {at(12)+te} {vdd} {at(13)} {vdd} {at(13)+te} 0
++ {at(14)} 0 {at(14)+te} {vdd} {at(15)} {vdd} {at(15)+te} 0
++ {at(17)} 0 {at(17)+te} {vdd} {at(18)} {vdd} {at(18)+te} 0
++ {at(19)} 0 {at(19)+te} {vdd} {at(20)} {vdd} {at(20)+te} 0
++ {at(30)} 0 {at(30)+te} {vdd} {at(31)} {vdd} {at(31)+te} 0
++ {at(33)} 0 {at(33)+te} {vdd} {at(34)} {vdd} {at(34)+te} 0
++ {at(36)} 0 {at(36)+te} {vdd} {at(37)} {vdd} {at(37)+te} 0
++ {at(47)} 0 {at(47)+te} {vdd} {at(48)} {vdd} {at(48)+te} 0
++ {at(50)} 0 {at(50)+te} {vdd} {at(51)} {vdd} {at(51)+te} 0
++ {at(53)} 0 {at(53)+te} {vdd})
+vcode1 code1_source 0 pwl(0 0
++ {at(2)} 0 {at(2)+te} {vdd} {at(3)} {vdd} {at(3)+te} 0
++ {at(13)} 0 {at(13)+te} {vdd} {at(14)} {vdd} {at(14)+te} 0
++ {at(37)} 0 {at(37)+te} {vdd} {at(45)} {vdd} {at(45)+te} 0
++ {at(47)} 0 {at(47)+te} {vdd} {at(48)} {vdd} {at(48)+te} 0
++ {at(50)} 0 {at(50)+te} {vdd} {at(51)} {vdd} {at(51)+te} 0
++ {at(53)} 0 {at(53)+te} {vdd})
+vcode0 code0_source 0 pwl(0 {vdd}
++ {at(2)} {vdd} {at(2)+te} 0 {at(3)} 0 {at(3)+te} {vdd}
++ {at(5)} {vdd} {at(5)+te} 0 {at(6)} 0 {at(6)+te} {vdd}
++ {at(13)} {vdd} {at(13)+te} 0 {at(14)} 0 {at(14)+te} {vdd}
++ {at(18)} {vdd} {at(18)+te} 0 {at(19)} 0 {at(19)+te} {vdd}
++ {at(20)} {vdd} {at(20)+te} 0 {at(28)} 0 {at(28)+te} {vdd}
++ {at(30)} {vdd} {at(30)+te} 0 {at(31)} 0 {at(31)+te} {vdd}
++ {at(33)} {vdd} {at(33)+te} 0 {at(34)} 0 {at(34)+te} {vdd}
++ {at(36)} {vdd} {at(36)+te} 0 {at(45)} 0 {at(45)+te} {vdd}
++ {at(47)} {vdd} {at(47)+te} 0 {at(48)} 0 {at(48)+te} {vdd}
++ {at(50)} {vdd} {at(50)+te} 0 {at(51)} 0 {at(51)+te} {vdd}
++ {at(53)} {vdd} {at(53)+te} 0)
+rtrack track_source track_a 100
+rclear track_source clear 100
+rlook track_source look_input 100
+rselect_a select_a_source select_a 100
+rselect_b select_b_source select_b 100
+rcode1 code1_source code1 100
+rcode0 code0_source code0 100
+
+xcore inp inn outp outn vrefp vrefn vcm phi1 phi1_b phi2 phi2_b phi2e phi2e_b
++ track_a select_a select_b clear code1 code0 vdd 0 mdac
+
+* both comparators on the residue, as in the converter
+xladder vrefp vrefn tap_hi tap_lo 0 ladder
+xcmp_high inp inn outp outn look_input tap_hi tap_lo cmp cmp_high vdd 0 comparator
+xcmp_low inp inn outp outn look_input tap_lo tap_hi cmp cmp_low vdd 0 comparator
 
 .control
 let tclk = 166.667e-9
-let tstart = 5.5*tclk
+let tzero = 6.5*tclk
 let target = 75e-9
-save v(clk) v(xconverter.phi2) v(xconverter.phi2e) v(xconverter.outp) v(xconverter.outn) v(inp_source) v(inn_source) v(vdd)
+let cycles = 54
+save v(clk) v(phi2) v(phi2e) v(outp) v(outn) v(inp_source) v(inn_source) v(track_a)
++ v(vdd) v(refp_source) v(refn_source)
 
-* first run: the window that a 50 % clk gives in the step of conversion 0
-tran 0.5n 1.5u
+* first run: the window that a 50 % clk gives, in the first whole cycle
+let t_end = 1.5*tclk + 100e-9
+tran 0.5n $&t_end
 meas tran supply find v(vdd) at=10n
 let half = supply/2
 set half_s = "$&half"
-let t_from = tstart + 2*tclk - 10n
-meas tran window50 trig v(xconverter.phi2) val=$&half rise=1 td=$&t_from targ v(xconverter.phi2e) val=$&half fall=1 td=$&t_from
+let t_from = 1.5*tclk - 10e-9
+meas tran window50 trig v(phi2) val=$&half rise=1 td=$&t_from targ v(phi2e) val=$&half fall=1 td=$&t_from
 meas tran clk_low50 trig v(clk) val=$&half fall=1 td=$&t_from targ v(clk) val=$&half rise=1 td=$&t_from
+meas tran edge50 when v(phi2e)=$&half fall=1 td=$&t_from
 
 * the window follows the clk low time one for one: move the rising edge by the excess,
-* keeping the falling edges (the logic's cycle starts) where they were
-let high_width = tclk - (clk_low50 - (window50 - target)) - 1n
-let delay = tclk/2 - 1n - high_width
-let vdd_v = supply
-alter @vclock[pulse] = [ 0 $&vdd_v $&delay 1n 1n $&high_width $&tclk ]
-echo "clk high width set to $&high_width s after a 50 % window of $&window50 s"
+* keeping the falling edges (the cycle starts) where they were; phi2e falls with it
+let high_width = tclk - (clk_low50 - (window50 - target)) - 1e-9
+let delay = tclk/2 - 1e-9 - high_width
+let marker_at = edge50 - (window50 - target) - 0.3e-9
+while marker_at > tclk
+  let marker_at = marker_at - tclk
+end
+alterparam clk_delay = $&delay
+alterparam clk_high = $&high_width
+alterparam marker_delay = $&marker_at
+reset
 
-* second run: two test-mode conversions at that duty
-tran 0.5n 4.3u
+* main run: every case at that duty
+let t_end = tzero + (cycles - 1)*tclk + 100e-9
+tran 0.5n $&t_end
 let tclk = 166.667e-9
-let tstart = 5.5*tclk
+let tzero = 6.5*tclk
+let cycles = 54
 let half = $half_s
-let vin_diff = v(inp_source) - v(inn_source)
-let vout_diff = v(xconverter.outp) - v(xconverter.outn)
-let t_amp0 = tstart + 2*tclk - 10n
-let t_amp1 = tstart + 14*tclk - 10n
-meas tran clk_low trig v(clk) val=$&half fall=1 td=$&t_amp0 targ v(clk) val=$&half rise=1 td=$&t_amp0
-meas tran window0 trig v(xconverter.phi2) val=$&half rise=1 td=$&t_amp0 targ v(xconverter.phi2e) val=$&half fall=1 td=$&t_amp0
-meas tran window1 trig v(xconverter.phi2) val=$&half rise=1 td=$&t_amp1 targ v(xconverter.phi2e) val=$&half fall=1 td=$&t_amp1
-meas tran freeze0 when v(xconverter.phi2e)=$&half fall=1 td=$&t_amp0
-meas tran freeze1 when v(xconverter.phi2e)=$&half fall=1 td=$&t_amp1
-meas tran out0 find vout_diff at=$&freeze0
-meas tran out1 find vout_diff at=$&freeze1
-let t_in0 = tstart + 0.5*tclk
-let t_in1 = tstart + 12.5*tclk
-meas tran in0 find vin_diff at=$&t_in0
-meas tran in1 find vin_diff at=$&t_in1
-let gain = (out0 - out1)/(in0 - in1)
-let gain_error_pct = 100*(gain/2 - 1)
-define smaller(a, b) (a + b - abs(a - b)) / 2
-let amplify_ns = 1e9*smaller(window0, window1)
-let clk_duty_low_pct = 100*clk_low/tclk
-print clk_duty_low_pct gain
+let reference = v(refp_source) - v(refn_source)
+meas tran vref_v find reference at=10n
+let in_diff = v(inp_source) - v(inn_source)
+let out_diff = v(outp) - v(outn)
+
+* each output as the sampling bank freezes it, and the value that the next step holds.
+* The output is read 1 ns ahead of the phi2e crossing, where it is flat to 10 uV, so
+* that no value interpolated across a time step takes in the comparator kick.
+let output = vector(cycles)*0
+let held = vector(cycles + 1)*0
+let amplify = 1
+let k = 0
+while k < cycles
+  let t_from = tzero + k*tclk - 10e-9
+  meas tran freeze when v(phi2e)=$&half fall=1 td=$&t_from
+  let t_read = freeze - 1e-9
+  meas tran out find out_diff at=$&t_read
+  meas tran sampled find in_diff at=$&freeze
+  meas tran tracking find v(track_a) at=$&freeze
+  let output[k] = out
+  if tracking > half
+    let held[k+1] = sampled
+  else
+    let held[k+1] = out
+    meas tran window trig v(phi2) val=$&half rise=1 td=$&t_from targ v(phi2e) val=$&half fall=1 td=$&t_from
+    if window < amplify
+      let amplify = window
+    end
+  end
+  let k = k + 1
+end
+
+* gain from two outputs at the same code, first the positive one
+compose positive values 1 7 21 25 38 42 2 36 12 14 30 47
+compose negative values 4 9 23 27 40 44 53 5 17 19 33 50
+let worst = 0
+let n = 0
+foreach name error_a_code01_400mv_pct error_a_code01_300mv_pct
++ error_a_code00_400mv_pct error_a_code00_300mv_pct
++ error_a_code10_400mv_pct error_a_code10_300mv_pct
++ error_b_code10_400mv_pct error_b_code00_400mv_pct
++ error_b_code01_300mv_pct error_b_code01_400mv_pct
++ error_b_code00_300mv_pct error_b_code10_300mv_pct
+  let i = positive[n]
+  let j = negative[n]
+  let $name = 100*((output[i] - output[j])/(2*(held[i] - held[j])) - 1)
+  print $name
+  if abs($name) > abs(worst)
+    let worst = $name
+  end
+  let n = n + 1
+end
+
+* dac path from codes 00 and 10 at the same held input
+compose code00 values 21 36
+compose code10 values 40 53
+let n = 0
+foreach name dac_error_a_pct dac_error_b_pct
+  let i = code00[n]
+  let j = code10[n]
+  let $name = 100*((output[i] - output[j] - 2*(held[i] - held[j]))/(2*vref_v) - 1)
+  print $name
+  if abs($name) > abs(worst)
+    let worst = $name
+  end
+  let n = n + 1
+end
+
+let gain_error_pct = worst
+let amplify_ns = 1e9*amplify
 print gain_error_pct amplify_ns
 .endc
 .end
