@@ -243,6 +243,7 @@ end
 compose positive values 1 7 21 25 38 42 2 36 12 14 30 47
 compose negative values 4 9 23 27 40 44 53 5 17 19 33 50
 let worst = 0
+let counted = 0
 let n = 0
 foreach name error_a_code01_400mv_pct error_a_code01_300mv_pct
 + error_a_code00_400mv_pct error_a_code00_300mv_pct
@@ -254,6 +255,7 @@ foreach name error_a_code01_400mv_pct error_a_code01_300mv_pct
   let j = negative[n]
   let $name = 100*((output[i] - output[j])/(2*(held[i] - held[j])) - 1)
   print $name
+  let counted = counted + (abs($name) < 1e6)
   if abs($name) > abs(worst)
     let worst = $name
   end
@@ -269,14 +271,18 @@ foreach name dac_error_a_pct dac_error_b_pct
   let j = code10[n]
   let $name = 100*((output[i] - output[j] - 2*(held[i] - held[j]))/(2*vref_v) - 1)
   print $name
+  let counted = counted + (abs($name) < 1e6)
   if abs($name) > abs(worst)
     let worst = $name
   end
   let n = n + 1
 end
 
-let gain_error_pct = worst
-let amplify_ns = 1e9*amplify
-print gain_error_pct amplify_ns
+* a case that gave no number leaves the figures unprinted
+if counted = 14
+  let gain_error_pct = worst
+  let amplify_ns = 1e9*amplify
+  print gain_error_pct amplify_ns
+end
 .endc
 .end
