@@ -255,7 +255,7 @@ foreach name error_a_code01_400mv_pct error_a_code01_300mv_pct
   let j = negative[n]
   let $name = 100*((output[i] - output[j])/(2*(held[i] - held[j])) - 1)
   print $name
-  let counted = counted + (abs($name) < 1e6)
+  let counted = counted + (abs($name) lt 1e6)
   if abs($name) > abs(worst)
     let worst = $name
   end
@@ -271,7 +271,7 @@ foreach name dac_error_a_pct dac_error_b_pct
   let j = code10[n]
   let $name = 100*((output[i] - output[j] - 2*(held[i] - held[j]))/(2*vref_v) - 1)
   print $name
-  let counted = counted + (abs($name) < 1e6)
+  let counted = counted + (abs($name) lt 1e6)
   if abs($name) > abs(worst)
     let worst = $name
   end
