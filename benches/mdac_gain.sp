@@ -30,7 +30,7 @@ xclock clk phi1 phi1_b phi2 phi2_b phi2e phi2e_b cmp vdd 0 clockgen
 vmarker marker 0 pwl(0 0 0.2n 1 0.4n 0 0.6n 1 0.8n 0 {tclk} 0) r=0 td={marker_delay}
 rmarker marker 0 1k
 
-* cases, one a line: track cycle, held input, codes of the steps that follow
+* cases, one a line: track cycle, differential input, codes of the steps that follow
 *  0  +0.40  a 01, b 10      20   0.00  a 00              37  +0.80  a 10
 *  3  -0.40  a 01, b 00      22  -0.80  a 00              39   0.00  a 10
 *  6  +0.30  a 01            24  -0.10  a 00              41  +0.70  a 10
@@ -203,6 +203,8 @@ reset
 * main run: every case at that duty
 let t_end = tzero + (cycles - 1)*tclk + 100e-9
 tran 0.5n $&t_end
+
+* the new plot needs the timing again; tzero follows warmup in the netlist
 let tclk = 166.667e-9
 let tzero = 6.5*tclk
 let cycles = 54
