@@ -1,41 +1,57 @@
 clock generator edge order and amplify window at 47 % and 53 % clk duty
+.include ../spice/mdac.spice
 
 .param period = 166.667n
 .param start = 20n
 
-* supplies
+* a clock generator loaded as in the converter: the mdac core, the ladder and both
+* comparators; bank a samples the ota output every cycle and bank b amplifies
+.subckt clock_slice clk phi1 phi2 phi2e cmp vrefp vrefn vcm vdd vss
+xclock clk phi1 phi1_b phi2 phi2_b phi2e phi2e_b cmp vdd_clock vss clockgen
+vclock_supply vdd vdd_clock 0
+xcore inp inn outp outn vrefp vrefn vcm phi1 phi1_b phi2 phi2_b phi2e phi2e_b
++ vss vss vdd vss vss vdd vdd vss mdac
+xladder vrefp vrefn tap_hi tap_lo vss ladder
+xcmp_high inp inn outp outn vss tap_hi tap_lo cmp cmp_high vdd vss comparator
+xcmp_low inp inn outp outn vss tap_lo tap_hi cmp cmp_low vdd vss comparator
+rinp vcm inp 50
+rinn vcm inn 50
+cinp inp vss 200f
+cinn inn vss 200f
+ccmp_high cmp_high vss 20f
+ccmp_low cmp_low vss 20f
+.ends clock_slice
+
+* supplies and references through 20 ohm with 100 pF at the pins
 vdd vdd 0 {vdd}
-vss vss 0 0
+vrefp_source refp_source 0 {vcm+vref/2}
+rrefp refp_source vrefp 20
+crefp vrefp 0 100p
+vrefn_source refn_source 0 {vcm-vref/2}
+rrefn refn_source vrefn 20
+crefn vrefn 0 100p
+vcm_source cm_source 0 {vcm}
+rcm cm_source vcm 20
+ccm vcm 0 100p
 
 * clk from a logic buffer, 47 % and 53 % high
 vclk_short clk_short_src 0 pulse(0 {vdd} {start} 1n 1n {0.47*period-1n} {period})
 vclk_long clk_long_src 0 pulse(0 {vdd} {start} 1n 1n {0.53*period-1n} {period})
-rclk_short clk_short_src clk_short 200
-rclk_long clk_long_src clk_long 200
+rclk_short clk_short_src clk_short 50
+rclk_long clk_long_src clk_long 50
+cclk_short clk_short 0 50f
+cclk_long clk_long 0 50f
 
-xshort clk_short s_phi1 s_phi1_b s_phi2 s_phi2_b s_phi2e s_phi2e_b s_cmp vdd vss clockgen
-xlong clk_long l_phi1 l_phi1_b l_phi2 l_phi2_b l_phi2e l_phi2e_b l_cmp vdd vss clockgen
-
-* loads of two banks and the ota switches, and of two comparators
-cs1 s_phi1 0 150f
-cs2 s_phi1_b 0 150f
-cs3 s_phi2 0 150f
-cs4 s_phi2_b 0 150f
-cs5 s_phi2e 0 150f
-cs6 s_phi2e_b 0 150f
-cs7 s_cmp 0 50f
-cl1 l_phi1 0 150f
-cl2 l_phi1_b 0 150f
-cl3 l_phi2 0 150f
-cl4 l_phi2_b 0 150f
-cl5 l_phi2e 0 150f
-cl6 l_phi2e_b 0 150f
-cl7 l_cmp 0 50f
+xshort clk_short s_phi1 s_phi2 s_phi2e s_cmp vrefp vrefn vcm vdd 0 clock_slice
+xlong clk_long l_phi1 l_phi2 l_phi2e l_cmp vrefp vrefn vcm vdd 0 clock_slice
 
 .control
 set num_threads=1
-save clk_short clk_long s_phi1 s_phi2 s_phi2e s_cmp l_phi1 l_phi2 l_phi2e l_cmp vdd i(vdd)
-tran 10p 460n
+save clk_short clk_long s_phi1 s_phi2 s_phi2e s_cmp l_phi1 l_phi2 l_phi2e l_cmp vdd
+save xshort.xcore.xbank_a.top_vcm_on xshort.xcore.xbank_a.top_vcm_on_b
+save xlong.xcore.xbank_a.top_vcm_on xlong.xcore.xbank_a.top_vcm_on_b
+save v.xshort.vclock_supply#branch v.xlong.vclock_supply#branch
+tran 20p 400n
 
 meas tran supply find v(vdd) at=1n
 let half = supply/2
@@ -49,7 +65,6 @@ meas tran s_window trig v(s_phi2) val=$&half rise=1 td=$&t_short targ v(s_phi2e)
 meas tran s_gap12 trig v(s_phi1) val=$&half fall=1 td=$&t_short targ v(s_phi2) val=$&half rise=1 td=$&t_short
 meas tran s_gap21 trig v(s_phi2) val=$&half fall=1 td=$&t_short targ v(s_phi1) val=$&half rise=1 td=$&t_short
 meas tran s_lead trig v(s_cmp) val=$&half rise=1 td=$&t_short targ v(s_phi2) val=$&half fall=1 td=$&t_short
-meas tran s_cmp_late trig v(s_phi2e) val=$&half fall=1 td=$&t_short targ v(s_cmp) val=$&half rise=1 td=$&t_short
 meas tran s_cmp_hold trig v(clk_short) val=$&half fall=1 td=$&t_short targ v(s_cmp) val=$&half fall=1 td=$&t_short
 
 meas tran l_delay trig v(clk_long) val=$&half fall=1 td=$&t_long targ v(l_phi2) val=$&half rise=1 td=$&t_long
@@ -58,8 +73,15 @@ meas tran l_gap12 trig v(l_phi1) val=$&half fall=1 td=$&t_long targ v(l_phi2) va
 meas tran l_gap21 trig v(l_phi2) val=$&half fall=1 td=$&t_long targ v(l_phi1) val=$&half rise=1 td=$&t_long
 meas tran l_lead trig v(l_cmp) val=$&half rise=1 td=$&t_long targ v(l_phi2) val=$&half fall=1 td=$&t_long
 
-* supply power of both instances over one period, halved
-meas tran i_avg avg i(vdd) from=186.667n to=353.333n
+* the sampling bank's top-plate switch is off once both of its gates are past half supply
+meas tran s_pfet_off trig v(xshort.xcore.xbank_a.top_vcm_on_b) val=$&half rise=1 td=$&t_short targ v(s_cmp) val=$&half rise=1 td=$&t_short
+meas tran s_nfet_off trig v(xshort.xcore.xbank_a.top_vcm_on) val=$&half fall=1 td=$&t_short targ v(s_cmp) val=$&half rise=1 td=$&t_short
+meas tran l_pfet_off trig v(xlong.xcore.xbank_a.top_vcm_on_b) val=$&half rise=1 td=$&t_long targ v(l_cmp) val=$&half rise=1 td=$&t_long
+meas tran l_nfet_off trig v(xlong.xcore.xbank_a.top_vcm_on) val=$&half fall=1 td=$&t_long targ v(l_cmp) val=$&half rise=1 td=$&t_long
+
+* supply power of the two clock generators over one period, halved
+let i_clock = v.xshort.vclock_supply#branch + v.xlong.vclock_supply#branch
+meas tran i_avg avg i_clock from=186.667n to=353.333n
 
 define smaller(a, b) (a + b - abs(a - b)) / 2
 define larger(a, b) (a + b + abs(a - b)) / 2
@@ -68,9 +90,9 @@ let nonoverlap_min_ns = 1e9*smaller(smaller(s_gap12, s_gap21), smaller(l_gap12, 
 let nonoverlap_max_ns = 1e9*larger(larger(s_gap12, s_gap21), larger(l_gap12, l_gap21))
 let phi2_delay_ns = 1e9*smaller(s_delay, l_delay)
 let cmp_lead_ns = 1e9*smaller(s_lead, l_lead)
-let cmp_after_phi2e_ns = 1e9*s_cmp_late
+let cmp_after_phi2e_ns = 1e9*smaller(smaller(s_pfet_off, s_nfet_off), smaller(l_pfet_off, l_nfet_off))
 let cmp_after_clk_ns = 1e9*s_cmp_hold
-let power_uw = -1e6*i_avg*supply/2
+let power_uw = 1e6*i_avg*supply/2
 
 echo "window_min_ns = $&window_min_ns"
 echo "nonoverlap_min_ns = $&nonoverlap_min_ns"
