@@ -39,11 +39,11 @@ C {sky130_fd_pr/res_high_po.sym} 400 800 0 0 {name=R7 W=1 L=20 model=res_high_po
 C {lab_pin.sym} 380 800 0 0 {name=l8 lab=vss}
 C {sky130_fd_pr/res_high_po.sym} 400 900 0 0 {name=R8 W=1 L=20 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 380 900 0 0 {name=l9 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 600 480 0 0 {name=C1 model=cap_mim_m3_1 W=112 L=112 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 600 480 0 0 {name=C1 model=cap_mim_m3_1 W=140 L=140 MF=1 spiceprefix=X}
 C {capa.sym} 720 480 0 0 {name=Cw_hi value=5f}
 C {lab_pin.sym} 600 510 0 0 {name=l11 lab=vss}
 C {lab_pin.sym} 720 510 0 0 {name=l12 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 600 680 0 0 {name=C2 model=cap_mim_m3_1 W=112 L=112 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 600 680 0 0 {name=C2 model=cap_mim_m3_1 W=140 L=140 MF=1 spiceprefix=X}
 C {capa.sym} 720 680 0 0 {name=Cw_lo value=5f}
 C {lab_pin.sym} 600 710 0 0 {name=l14 lab=vss}
 C {lab_pin.sym} 720 710 0 0 {name=l15 lab=vss}
@@ -53,5 +53,5 @@ C {opin.sym} 860 450 0 0 {name=p13 lab=tap_hi}
 C {opin.sym} 860 650 0 0 {name=p16 lab=tap_lo}
 C {iopin.sym} 300 1100 2 0 {name=p17 lab=vss}
 T {unit of 6.9 kOhm, 14.5 uA, 16.5 uA when resistors are low} 440 180 0 0 0.2 0.2 {}
-T {25 pF against 12.9 kOhm keeps a decision's kick under 1 mV} 560 480 0 0 0.2 0.2 {}
+T {39 pF against 12.9 kOhm keeps a decision's kick under 1 mV} 560 480 0 0 0.2 0.2 {}
 T {wire load estimate} 730 480 0 0 0.2 0.2 {}
