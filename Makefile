@@ -6,7 +6,7 @@ NETLISTS := $(CELLS:%=build/cells/%.spice)
 RTL := logic/dacyc_ctrl.sv
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all netlists logic typical check tests logic-bench signoff clean
+.PHONY: all netlists logic typical check tests logic-bench signoff mismatch crossings clean
 
 all: netlists logic typical
 
@@ -41,6 +41,17 @@ tests:
 
 signoff: netlists logic
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
+
+# outside the sign-off: thirty mismatch samples of adc_dc at tt, and each block's
+# shortest bench at the crossings of the ranges
+mismatch: netlists logic
+	@status=0; signoff sim signoff/extra/mismatch.toml adc_dc --corner tt --samples 30 --out build/mismatch || status=1; \
+	SIGNOFF_VREF=0.8 tclsh scripts/mismatch.tcl build/mismatch/spec/adc_dc/tt_sample_*/codes.txt || status=1; exit $$status
+
+CROSSINGS := ff_low_hot,ss_high_cold,ff_passives_high,ss_passives_low
+crossings: netlists logic
+	signoff sim signoff/extra/crossings.toml ota_loop startup switch_ron comp_threshold clock_edges mdac_gain \
+	    --corner $(CROSSINGS) --samples 0 --out build/crossings
 
 check: netlists logic tests signoff
 	@echo "signoff/pending:"; cat signoff/pending

@@ -174,7 +174,7 @@ let tzero = 6.5*tclk
 let target = 75e-9
 let cycles = 54
 save v(clk) v(phi2) v(phi2e) v(outp) v(outn) v(inp_source) v(inn_source) v(track_a)
-+ v(vdd) v(refp_source) v(refn_source)
++ v(vdd) v(vrefp) v(vrefn)
 
 * first run: the window that a 50 % clk gives, in the first whole cycle
 let t_end = 1.5*tclk + 100e-9
@@ -209,7 +209,9 @@ let tclk = 166.667e-9
 let tzero = 6.5*tclk
 let cycles = 54
 let half = $half_s
-let reference = v(refp_source) - v(refn_source)
+* the reference at the mdac's pins: the drop of the ladder current in the source
+* resistance has its own share of the code-error budget
+let reference = v(vrefp) - v(vrefn)
 meas tran vref_v find reference at=10n
 let in_diff = v(inp_source) - v(inn_source)
 let out_diff = v(outp) - v(outn)

@@ -12,7 +12,9 @@ vphi1 phi1_src 0 pulse(0 {vdd} 85.3n {edge} {edge} 80n {period})
 vphi1b phi1b_src 0 pulse({vdd} 0 85.3n {edge} {edge} 80n {period})
 vphi2 phi2_src 0 pulse(0 {vdd} 2.5n {edge} {edge} 80n {period})
 vphi2b phi2b_src 0 pulse({vdd} 0 2.5n {edge} {edge} 80n {period})
-vclear clear_src 0 0
+* clear high for the first sixteen cycles, so the cmfb settles and the ota stores its
+* offset at the settled common mode
+vclear clear_src 0 pulse({vdd} 0 {16*period} {edge} {edge} 1 2)
 rphi1 phi1_src phi1 100
 rphi1b phi1b_src phi1_b 100
 rphi2 phi2_src phi2 100
@@ -35,6 +37,21 @@ cshortp outp vcm 1e-18
 cshortn outn vcm 1e-18
 iinjp 0 inp dc 0 ac 0.5
 iinjn 0 inn dc 0 ac -0.5
+* in the storage network the differential loop runs through the auxiliary pair, broken
+* at its gates
+iauxp 0 xdut.aux_p dc 0 ac 0
+iauxn 0 xdut.aux_n dc 0 ac 0
+* the dead network of that loop cancels the aux pair's gm with an equal and opposite
+* transconductance; it sees only the ac part of the gate voltages, so it leaves the
+* operating point alone
+eauxp auxp_buf 0 xdut.aux_p xdut.aux_tail 1
+eauxn auxn_buf 0 xdut.aux_n xdut.aux_tail 1
+cauxp auxp_buf auxp_ac 1
+cauxn auxn_buf auxn_ac 1
+rauxp auxp_ac 0 1 noisy=0
+rauxn auxn_ac 0 1 noisy=0
+gkillp xdut.aux_tail xdut.fold_n auxp_ac 0 0
+gkilln xdut.aux_tail xdut.fold_p auxn_ac 0 0
 iinjc 0 xdut.cmfb dc 0 ac 1
 
 * bench-only holds of the nodes that only capacitors and open switches reach
@@ -42,8 +59,20 @@ iinjc 0 xdut.cmfb dc 0 ac 1
 vholdp holdp 0 {vcm}
 vholdn holdn 0 {vcm}
 vholdc holdc 0 0.7
-rholdp inp holdp 1e15 noisy=0
-rholdn inn holdn 1e15 noisy=0
+vholdap holdap 0 {vcm}
+vholdan holdan 0 {vcm}
+rholdap xdut.aux_p holdap 1e15 noisy=0
+rholdan xdut.aux_n holdan 1e15 noisy=0
+
+* the ota inputs are held by a dc-only servo that keeps the differential output where
+* the transient left it, so a mismatched ota cannot rail on its own gain
+vdm_target dm_target 0 0
+bservo_p servo_p 0 v = v(holdp) - 5*((v(outp) - v(outn)) - v(dm_target))
+bservo_n servo_n 0 v = v(holdn) + 5*((v(outp) - v(outn)) - v(dm_target))
+lservo_p servo_p servo_pl 1e9
+lservo_n servo_n servo_nl 1e9
+rholdp inp servo_pl 1e15 noisy=0
+rholdn inn servo_nl 1e15 noisy=0
 
 * the cmfb node is held by a dc-only servo (a 1 GH choke from a noiseless source) that
 * keeps the output common mode where the transient left it; a fixed voltage through a
@@ -62,7 +91,7 @@ let t_amp = t_end - period + 80e-9
 let t_rst = t_end - 2e-9
 
 * settle the switched network with the phases running
-save v(outp) v(outn) v(inp) v(inn) v(xdut.cmfb) v(vcm) v(vdd)
+save v(outp) v(outn) v(inp) v(inn) v(xdut.cmfb) v(xdut.aux_p) v(xdut.aux_n) v(vcm) v(vdd)
 tran 0.5n $&t_end
 let out_cm = (v(outp) + v(outn)) / 2
 meas tran vcm_v find v(vcm) at=$&t_end
@@ -71,29 +100,36 @@ meas tran amp_inp find v(inp) at=$&t_amp
 meas tran amp_inn find v(inn) at=$&t_amp
 meas tran amp_cmfb find v(xdut.cmfb) at=$&t_amp
 meas tran amp_cm find out_cm at=$&t_amp
-meas tran rst_inp find v(inp) at=$&t_rst
-meas tran rst_inn find v(inn) at=$&t_rst
+let out_dm = v(outp) - v(outn)
+meas tran amp_dm find out_dm at=$&t_amp
+meas tran amp_auxp find v(xdut.aux_p) at=$&t_amp
+meas tran amp_auxn find v(xdut.aux_n) at=$&t_amp
 meas tran rst_cmfb find v(xdut.cmfb) at=$&t_rst
 meas tran rst_cm find out_cm at=$&t_rst
 set amp_cm = "$&amp_cm"
+set amp_dm = "$&amp_dm"
+set amp_auxp = "$&amp_auxp"
+set amp_auxn = "$&amp_auxn"
 set rst_cm = "$&rst_cm"
 set vcm_v = "$&vcm_v"
 set vdd_v = "$&vdd_v"
 set amp_inp = "$&amp_inp"
 set amp_inn = "$&amp_inn"
 set amp_cmfb = "$&amp_cmfb"
-set rst_inp = "$&rst_inp"
-set rst_inn = "$&rst_inn"
 set rst_cmfb = "$&rst_cmfb"
 let amp_cm_tran_error = abs(amp_cm - vcm_v)
 echo "settled output common-mode error in the transient: $&amp_cm_tran_error V"
 
-* hold paths for the ac runs
-alter rholdp = 1e7
-alter rholdn = 1e7
+* hold paths for the ac runs; the aux gates sit on their storage capacitors in the
+* amplify network, so their hold is weak
+alter rholdp = 1
+alter rholdn = 1
 alter rholdc = 1
+alter rholdap = 1e7
+alter rholdan = 1e7
 
-* amplify network: phi2 high, phi1 low
+* amplify network: phi2 high, phi1 and clear low
+alter @vclear[pulse] = [ 0 0 0 1n 1n 1u 2u ]
 alter @vphi1[pulse] = [ 0 0 0 1n 1n 1u 2u ]
 alter @vphi1b[pulse] = [ $vdd_v $vdd_v 0 1n 1n 1u 2u ]
 alter @vphi2[pulse] = [ $vdd_v $vdd_v 0 1n 1n 1u 2u ]
@@ -102,6 +138,9 @@ alter vholdp dc = $amp_inp
 alter vholdn dc = $amp_inn
 alter vholdc dc = $amp_cmfb
 alter vcm_target dc = $amp_cm
+alter vdm_target dc = $amp_dm
+alter vholdap dc = $amp_auxp
+alter vholdan dc = $amp_auxn
 op
 let cm_error = abs((v(outp) + v(outn)) / 2 - $vcm_v)
 set amp_cm_error = "$&cm_error"
@@ -129,8 +168,8 @@ alter @vphi1[pulse] = [ $vdd_v $vdd_v 0 1n 1n 1u 2u ]
 alter @vphi1b[pulse] = [ 0 0 0 1n 1n 1u 2u ]
 alter @vphi2[pulse] = [ 0 0 0 1n 1n 1u 2u ]
 alter @vphi2b[pulse] = [ $vdd_v $vdd_v 0 1n 1n 1u 2u ]
-alter vholdp dc = $rst_inp
-alter vholdn dc = $rst_inn
+alter rholdp = 1e15
+alter rholdn = 1e15
 alter vholdc dc = $rst_cmfb
 alter vcm_target dc = $rst_cm
 op
@@ -146,6 +185,48 @@ ac dec 20 1k 10g
 let tdm = (v(inp) - v(inn)) / {$closed}.zdm_closed - 1
 let tcm = v(xdut.cmfb) / {$closed}.zcm_closed - 1
 set rst_plot = $curplot
+alter cshortp = 1e-18
+alter cshortn = 1e-18
+
+* storage network, as in a clear cycle: phi2 and clear high, no bank on the ota, the
+* ota inputs on their clamps and the aux gates on the outputs
+alter @vphi1[pulse] = [ 0 0 0 1n 1n 1u 2u ]
+alter @vphi1b[pulse] = [ $vdd_v $vdd_v 0 1n 1n 1u 2u ]
+alter @vphi2[pulse] = [ $vdd_v $vdd_v 0 1n 1n 1u 2u ]
+alter @vphi2b[pulse] = [ 0 0 0 1n 1n 1u 2u ]
+alter @vclear[pulse] = [ $vdd_v $vdd_v 0 1n 1n 1u 2u ]
+alter rholdap = 1e15
+alter rholdan = 1e15
+alter @iinjp[acmag] = 0
+alter @iinjn[acmag] = 0
+alter @iauxp[acmag] = 0.5
+alter @iauxn[acmag] = -0.5
+alter vholdc dc = $amp_cmfb
+alter vcm_target dc = $amp_cm
+op
+let cm_error = abs((v(outp) + v(outn)) / 2 - $vcm_v)
+set store_cm_error = "$&cm_error"
+let gm_auxp = @m.xdut.xmauxp.msky130_fd_pr__nfet_01v8_lvt[gm]
+let gm_auxn = @m.xdut.xmauxn.msky130_fd_pr__nfet_01v8_lvt[gm]
+set gm_auxp = "$&gm_auxp"
+set gm_auxn = "$&gm_auxn"
+ac dec 20 1k 10g
+let zdm_closed = v(xdut.aux_p) - v(xdut.aux_n)
+let zcm_closed = v(xdut.cmfb)
+set closed = $curplot
+alter @gkillp[gain] = $gm_auxp
+alter @gkilln[gain] = $gm_auxn
+ac dec 20 1k 10g
+let zdm_dead = v(xdut.aux_p) - v(xdut.aux_n)
+set dead = $curplot
+alter @gkillp[gain] = 0
+alter @gkilln[gain] = 0
+alter cshortp = 1
+alter cshortn = 1
+ac dec 20 1k 10g
+let tdm = {$dead}.zdm_dead / {$closed}.zdm_closed - 1
+let tcm = v(xdut.cmfb) / {$closed}.zcm_closed - 1
+set store_plot = $curplot
 
 * margins at the last unity crossing, because the holds pull T down again below about 10 kHz
 * a loop with no unity crossing in one network takes the other network's figure (999 marks it)
@@ -153,7 +234,7 @@ set rst_plot = $curplot
 define margin(ph) 180 + ph - 360*(ph gt 0)
 set dm_margin = 999
 set cm_margin = 999
-foreach net $amp_plot $rst_plot
+foreach net $amp_plot $rst_plot $store_plot
   setplot $net
   let tdm_mag = mag(tdm)
   let tcm_mag = mag(tcm)
@@ -180,16 +261,18 @@ foreach net $amp_plot $rst_plot
     echo "$net: no cm unity crossing"
   end
 end
-echo "held output common-mode error: amplify $amp_cm_error V, reset $rst_cm_error V"
+echo "held output common-mode error: amplify $amp_cm_error V, reset $rst_cm_error V, storage $store_cm_error V"
 
-* no figure unless both held operating points sit within 20 mV of vcm
+* no figure unless every held operating point sits within 20 mV of vcm
 if $amp_cm_error < 0.02
   if $rst_cm_error < 0.02
-    if $dm_margin < 900
-      echo "dm_phase_margin_deg = $dm_margin"
-    end
-    if $cm_margin < 900
-      echo "cm_phase_margin_deg = $cm_margin"
+    if $store_cm_error < 0.02
+      if $dm_margin < 900
+        echo "dm_phase_margin_deg = $dm_margin"
+      end
+      if $cm_margin < 900
+        echo "cm_phase_margin_deg = $cm_margin"
+      end
     end
   end
 end

@@ -11,7 +11,8 @@ ccm vcm 0 100p
 .param period=166.667n edge=1n
 vclk clk_src 0 pulse(0 {vdd} {period/2} {edge} {edge} {period/2-edge} {period})
 rclk clk_src clk 100
-vclear clear_src 0 0
+* clear as the logic runs it, high in cycles 11, 0 and 1 of every conversion
+vclear clear_src 0 pulse({vdd} 0 {2*period+0.5n} 0.3n 0.3n {9*period-0.3n} {12*period})
 rclear clear_src clear 100
 
 xclock clk phi1 phi1_b phi2 phi2_b phi2e phi2e_b cmp vdd 0 clockgen

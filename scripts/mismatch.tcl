@@ -1,0 +1,70 @@
+# signed code error of each DC input over mismatch samples: mean, sigma and
+# |mean| + 3 sigma, one code file of the converter benches per sample
+namespace eval mismatch {}
+
+source [file join [file dirname [info script]] codes.tcl]
+
+proc mismatch::table {paths vref} {
+    if {[llength $paths] < 2} {
+        error "need at least two code files, got [llength $paths]"
+    }
+    set errors [dict create]
+    foreach path $paths {
+        set inputs {}
+        foreach row [codes::read $path {input code steps cm_error_mv} input] {
+            set input [dict get $row input]
+            lappend inputs $input
+            dict lappend errors $input [expr {[dict get $row code] - [codes::ideal $input $vref]}]
+        }
+        if {[info exists first]} {
+            if {[lsort -real $inputs] ne [lsort -real $first]} {
+                error "$path holds other inputs than [lindex $paths 0]"
+            }
+        } else {
+            set first $inputs
+        }
+    }
+
+    set table {}
+    foreach input [lsort -real [dict keys $errors]] {
+        set values [dict get $errors $input]
+        set count [llength $values]
+        set mean [expr {[tcl::mathop::+ {*}$values] / double($count)}]
+        set square 0.0
+        foreach value $values {
+            set square [expr {$square + ($value - $mean) ** 2}]
+        }
+        set sigma [expr {sqrt($square / ($count - 1))}]
+        lappend table [list $input $mean $sigma [expr {abs($mean) + 3 * $sigma}]]
+    }
+    return $table
+}
+
+proc mismatch::worst {table} {
+    set worst [lindex $table 0]
+    foreach line $table {
+        if {[lindex $line 3] > [lindex $worst 3]} {
+            set worst $line
+        }
+    }
+    return $worst
+}
+
+if {[info script] eq $::argv0} {
+    if {[llength $argv] < 1} {
+        puts stderr "usage: tclsh mismatch.tcl CODE_FILE..."
+        exit 2
+    }
+    if {[catch {
+        set table [mismatch::table $argv [codes::reference]]
+    } message]} {
+        puts stderr "mismatch: $message"
+        exit 1
+    }
+    puts [format "%9s %9s %9s %12s" input_v mean_lsb sigma_lsb mean_3sigma]
+    foreach line $table {
+        puts [format "%9.4f %9.2f %9.2f %12.2f" {*}$line]
+    }
+    puts "samples = [llength $argv]"
+    puts [format "worst_mean_3sigma_lsb = %.2f" [lindex [mismatch::worst $table] 3]]
+}
