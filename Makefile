@@ -45,8 +45,8 @@ signoff: netlists logic
 # outside the sign-off: thirty mismatch samples of adc_dc at tt, and each block's
 # shortest bench at the crossings of the ranges
 mismatch: netlists logic
-	@status=0; signoff sim signoff/extra/mismatch.toml adc_dc --corner tt --samples 30 --out build/mismatch || status=1; \
-	SIGNOFF_VREF=0.8 tclsh scripts/mismatch.tcl build/mismatch/spec/adc_dc/tt_sample_*/codes.txt || status=1; exit $$status
+	@status=0; signoff sim signoff/extra/mismatch.toml adc_dc_offset --corner tt --samples 30 --out build/mismatch || status=1; \
+	SIGNOFF_VREF=0.8 tclsh scripts/mismatch.tcl build/mismatch/spec/adc_dc_offset/tt_sample_*/codes.txt || status=1; exit $$status
 
 CROSSINGS := ff_low_hot,ss_high_cold,ff_passives_high,ss_passives_low
 crossings: netlists logic

@@ -70,12 +70,14 @@ meas tran vref_v find reference at=10n
 let half = supply/2
 let out_diff = v(outp) - v(outn)
 
-* each step's output as the sampling bank freezes it
+* each step's output as the sampling bank freezes it, read 1 ns ahead of the phi2e
+* crossing so that no time step across the comparators' kick is interpolated
 let step = 1
 while step <= 3
   let t_from = tzero + (step + 1)*tclk
   meas tran freeze when v(phi2e)=$&half fall=1 td=$&t_from
-  meas tran out find out_diff at=$&freeze
+  let t_read = freeze - 1e-9
+  meas tran out find out_diff at=$&t_read
   let out_mv = 1000*out
   echo "step $&step output $&out_mv mV"
   if step = 3

@@ -1,8 +1,8 @@
 Design notes
 ============
 
-Each entry records a failure met while the first circuit was built, its cause and
-the fix. Figures name the bench, the corner and the netlist that gave them.
+Each entry records a failure met while the circuit was built, its cause and the
+fix. Figures name the bench, the corner and the netlist that gave them.
 
 Logic in the converter benches
 ------------------------------
@@ -37,10 +37,9 @@ Residue gain short of two
    wider devices, the nmos mirrors L = 2 um, and the cascode bias was rebalanced.
    The large-signal gain at 0.32 V per side then rose above 70 dB, and the error read
    −0.043 % at tt, −0.073 % at ss and −0.067 % at ff (``mdac_gain``, schematic, with
-   the first comparator as load). With the present comparator the error reads
-   −0.047 % to −0.085 %, worst at ff (``mdac_gain`` at tt, ss and ff, schematic, in
-   the fresh-clone ``make check``). The small-signal gain at ff is short of the
-   plan's 67 dB and stands in the pending list.
+   the first comparator as load). The later reviews widened the bench to both banks,
+   ±0.3 and ±0.4 V per side, codes 00, 01 and 10 and the DAC path; the results are in
+   the entries below.
 
 Replica bias after merging devices
    Repeated unit devices were merged into single devices with fingers. A tenth-scale
@@ -66,6 +65,99 @@ Dead bias
    0.3 mV from vcm, because the resets tie the outputs to vcm. ``startup`` printed no
    value, as its current check requires (tt, schematic).
 
+Cascodes at the full-scale residue
+   At ±0.4 V per side the output cascodes of the first OTA left saturation at ff,
+   worst at 1.7 V and 85 °C, while the current sources above and below them kept
+   about 0.2 V to spare. The cascode gates now come from self-cascode stacks (MB6A
+   and MB6B, MB8A and MB8B): the upper device matches the cascode's current density
+   and the lower one runs in triode, so the source nodes sit a fixed fraction of
+   vdsat above the current sources at every corner. The mirrors run at about half
+   the former current density (MB1 to MB4, MTAIL, MTOPP and MTOPN twice as wide, RB
+   shortened to keep the current), the sinks carry less of the branch current, and
+   MPCP and MPCN are 200/1 in place of 136/1.5, which keeps their gate area and lowers
+   their vdsat. The small-signal gain at 0.32 V per side reads 67.0 dB at tt, 64.4 dB
+   at ss and 68.0 dB at ff (``ota_gain``, schematic). The worst residue gain error of
+   ``mdac_gain`` over both banks, ±0.3 and ±0.4 V per side, codes 00, 01 and 10 and
+   the DAC path reads as follows (schematic):
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Circuit
+        - tt
+        - ss
+        - ff
+        - ff, 1.7 V, 85 °C
+      * - first OTA and clock generator
+        - −0.155 %
+        - −0.185 %
+        - −0.300 %
+        - −0.514 %
+      * - rebiased OTA, first clock generator
+        - −0.202 %
+        - −0.231 %
+        - −0.278 %
+        - −0.303 %
+      * - rebiased OTA with MPCP and MPCN 300/1 and a higher fold node
+        - not run
+        - −0.174 %
+        - −0.273 %
+        - −0.292 %
+      * - rebiased OTA, ``cmp`` behind the bank freeze, reference at the pins
+        - −0.130 %
+        - −0.167 %
+        - −0.122 %
+        - −0.197 %
+
+   The first two rows read the reference at its ideal sources, which adds about
+   0.07 % to the DAC path, and at ff their worst case is bank B holding the
+   comparator kick (see the clock generator). The third row reads the reference at
+   the pins but still holds the kick. Its bank A at 0.4 V per side reads −0.205 % at
+   the crossing against −0.211 % for the second row, and it loses 0.007 % at ss, so it
+   was not kept. In the last row bank A at 0.4 V per side reads −0.179 % at the
+   crossing, where the p cascode keeps about 40 mV above its vdsat.
+
+Offset stored in φ1 took the comparator kick
+   The first offset storage ran its loop in every φ1. The residue gain error at tt
+   rose to −0.85 % at 0.4 V per side (``mdac_gain``, converter deck of the time,
+   schematic). At the start of cycle 2 ``look_input`` falls while φ1 is still high, and
+   the comparators' selection switches dump the held input onto the OTA outputs
+   (40 mV for 0.4 V of input). The storage switches were still closed, so the
+   auxiliary pair stored a residue-dependent step. The offset is now stored only in
+   the φ2 halves of the clear cycles (``store`` = ``clear`` and φ2), which end before
+   any logic output changes, and the stored level is held through the nine steps.
+
+Noise of the storage loop
+   With an auxiliary pair of 0.18 times the main gm, the storage loop closed at about
+   29 MHz and froze the OTA's wideband noise on the auxiliary gates. ``noise`` read
+   424 µV at 85 °C (tt, schematic), of which the stored term was 366 µV, because the
+   stored level is the same in every step of a conversion and adds up coherently.
+   The referred noise falls with the loop bandwidth, not with the gm ratio alone. The
+   auxiliary pair is now lvt devices of W = 1 µm and L = 4 µm at about a fortieth of the
+   main gm, and 1 pF
+   per side (CLOADP, CLOADN) joins the outputs while the offset is stored. ``noise``
+   then reads 228.7 µV at 85 °C (tt, schematic).
+
+Refresh capacitors in the clear cycles undid the stored level
+   The slow storage loop needs the outputs to keep their stored difference between
+   the three φ2 halves of the clear cycles. Larger refresh capacitors switched in
+   during the clear cycles, tried as a preset of the CMFB, were charged to vcm in each
+   φ1 and pulled the output difference toward zero in each φ2, and ``offset`` read
+   1.30 LSB at three sigma (tt, 30 samples, schematic). They were taken out. The
+   output clamps would reset the difference in the same way in every φ1, so they act
+   only in the conversion cycles (``clamp`` = φ1 and not ``clear``), and the CMFB runs
+   undisturbed through the clear cycles. ``offset`` then read 0.90 LSB, and 0.76 LSB
+   once ``cmp`` moved behind the bank freeze (tt, 30 samples, schematic).
+
+Stored level at power-up
+   The offset stored right after power-up follows an output common mode that the
+   switched-capacitor CMFB has not yet brought to vcm (0.17 V in cycle 0 of the noise
+   bench). The auxiliary gates then sat at 0.51 V, the auxiliary tail left saturation,
+   and the held common mode of ``ota_loop`` at ff read 22 mV from vcm. In the converter
+   the level is stored again in every conversion. ``ota_loop``, ``noise`` and
+   ``offset`` now keep ``clear`` high for twelve to sixteen cycles after power-up
+   before they measure.
+
 Comparator
 ----------
 
@@ -87,8 +179,8 @@ Input pair that counted twice
    The four 4/0.3 input devices were starved by the tail, so at the trip point only
    the two with the higher gate voltage conducted and each contributed double. The
    pair is now 2/1.5, which keeps both devices of each pair on at vref/8 apart.
-   The thresholds now read within ±31 mV at three sigma at tt, ss and ff, with a
-   systematic error under 1 mV (``comp_threshold``, 30 samples, schematic).
+   With 30 samples at tt the thresholds read −31.9 to +36.7 mV (upper) and −31.2 to
+   +28.2 mV (lower) at three sigma (``comp_threshold``, schematic).
 
 Native devices in ``.noise``
    ``nfet_03v3_nvt`` gives less thermal noise than kT/C predicts (48 uV against
@@ -96,10 +188,58 @@ Native devices in ``.noise``
    moves the figure by 0.1 uV.
 
 Ladder tap settling
-   The ladder taps are one time constant of 20.7 ns. After a decision the tap dips by
-   about 13 mV and keeps 7 mV of it 20 ns later, so the plan's 20 ns settling budget
-   is not met on a strict reading. The tap is back within 1.2 mV by the next
-   decision, 166 ns later, which is the time that matters for the thresholds.
+   The first taps had a time constant of 20.7 ns (1.6 pF against 12.9 kΩ) and kept
+   8.6 mV of a 14 mV kickback dip 20 ns after a decision, against the plan's 20 ns
+   settling. The own row ``ladder_tap_settling`` holds the kick left after 20 ns to
+   1 mV. Attempts at tt (``comp_threshold``, schematic):
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Change
+        - Kick left after 20 ns
+      * - unit resistors of L = 17 µm (16.9 µA)
+        - 7.9 mV
+      * - 6.3 pF on each tap
+        - 3.3 mV
+      * - a half-size lvt dummy driven from ``cmp`` on each reference input
+        - 4.1 mV, threshold error +8.25 mV
+      * - 25 pF on each tap
+        - 0.91 mV (1.20 mV at ff)
+      * - 39 pF on each tap (kept)
+        - 0.59 mV, 0.44 mV at ss, 0.78 mV at ff
+
+   The two 140 µm square capacitors take about 0.04 mm² of MIM, and the taps settle
+   with about 0.5 µs at power-up. With the small taps the dip during each decision
+   had cancelled part of the comparator's offset, so the systematic threshold error
+   grew from ±0.25 mV to about ±4 mV.
+
+Latch start state
+   The SR latches had no defined state at the operating point and started anywhere
+   between the rails. A ``.nodeset`` in the cell does not reach the simulated
+   netlist, so ``out`` is now cleared through ``look_input`` and the inverted ``cmp``
+   in every reset half while ``look_input`` is high, which the logic holds from reset
+   through the first step. ``comp_threshold`` prints no value unless all four latches
+   start low. With the first-build comparator put back it printed none (the latches
+   started at 1.64 to 1.78 V).
+
+Trip point and kickback cadence
+   The first fine decision read more than a step off until the taps reached their
+   periodic state, so ``comp_threshold`` skips two decisions. The 1 mV decision pass
+   keeps a 60 ns cadence, because at the converter's 166 ns the trip point moved by
+   more than 1 mV.
+
+Clock generator
+---------------
+
+Comparator clock ahead of the bank freeze
+   The pfet gate of the sampling bank's top-plate switch turned off 0.36 ns after
+   ``cmp`` rose at tt, because the bank drives it through its gating gate into two
+   12 µm pfets, while ``cmp`` came three gates after φ2e. The comparators' kick, about
+   3 % of the residue and toward zero, was then held as a gain error. ``cmp`` now
+   starts from a copy of that driver and load, followed by an inverter. Measured at
+   the switch gates inside a loaded ``mdac``, ``cmp`` rises 1.01 ns, 1.82 ns and
+   0.64 ns after them at tt, ss and ff (``clock_edges``, schematic).
 
 Switches
 --------
@@ -109,6 +249,135 @@ Transmission gates at the slow corner
    body effect raises both thresholds. The pfet of every gate is twice the width of
    its nfet, and the widths were set from the on-resistance at that corner
    (``switch_ron`` at ss, schematic: 873 Ω loop, 873 Ω DAC, 1581 Ω input).
+
+Mismatch
+--------
+
+Thirty fixed-seed samples of ``adc_dc`` at tt (schematic, ``make mismatch``) gave the
+signed code errors below, tabulated by ``scripts/mismatch.tcl``. The worst |mean| + 3σ
+is 1.90 LSB, against the 4 LSB of ``dc_codes``. Every sample's worst error was 1 LSB.
+The mean signed error of the eight inputs, which follows the converter offset, reads
++0.16 LSB with σ = 0.29 LSB. The first build read about 2.3 LSB of σ on eight samples.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Input
+     - Mean
+     - σ
+     - |mean| + 3σ
+   * - −0.7200 V
+     - +0.20 LSB
+     - 0.41 LSB
+     - 1.42 LSB
+   * - −0.5143 V
+     - −0.40 LSB
+     - 0.50 LSB
+     - 1.89 LSB
+   * - −0.3086 V
+     - +0.20 LSB
+     - 0.41 LSB
+     - 1.42 LSB
+   * - −0.1029 V
+     - +0.23 LSB
+     - 0.43 LSB
+     - 1.52 LSB
+   * - +0.1028 V
+     - −0.03 LSB
+     - 0.18 LSB
+     - 0.58 LSB
+   * - +0.3085 V
+     - +0.87 LSB
+     - 0.35 LSB
+     - 1.90 LSB
+   * - +0.5142 V
+     - +0.30 LSB
+     - 0.47 LSB
+     - 1.70 LSB
+   * - +0.7199 V
+     - −0.07 LSB
+     - 0.37 LSB
+     - 1.16 LSB
+
+``signoff`` refused the first form of the target's row, which judged the worst
+error of each sample, as not measured, because all thirty samples gave the same
+count. The row now judges the mean signed error of each sample (``mean_error_lsb``
+of ``scripts/mismatch.tcl -mean``).
+
+Crossings
+---------
+
+``make crossings`` ran each block's shortest bench once at the crossings that the
+ranges allow and the locked corners leave out: ff at 1.7 V and 85 °C (vcm 0.85 V),
+ss at 1.9 V and −40 °C (vcm 0.95 V), ff at 1.9 V and 85 °C with res and cap high,
+and ss at 1.7 V and −40 °C with res and cap low. Every row was met (schematic,
+``signoff/extra/crossings.toml``, no mismatch samples).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row (bench)
+     - ff, 1.7 V, 85 °C
+     - ss, 1.9 V, −40 °C
+     - ff, passives high
+     - ss, passives low
+   * - residue_gain (``mdac_gain``)
+     - −0.197 %
+     - −0.148 %
+     - −0.115 %
+     - −0.155 %
+   * - loop_stability (``ota_loop``)
+     - 72.7°
+     - 75.2°
+     - 73.4°
+     - 75.2°
+   * - cmfb_stability (``ota_loop``)
+     - 86.1°
+     - 82.7°
+     - 83.5°
+     - 85.3°
+   * - startup (``startup``)
+     - 13.6 mV
+     - 1.1 mV
+     - 6.5 mV
+     - 3.6 mV
+   * - switch_loop, switch_input (``switch_ron``)
+     - 388 Ω, 636 Ω
+     - 478 Ω, 826 Ω
+     - 307 Ω, 507 Ω
+     - 873 Ω, 1581 Ω
+   * - amplify_window (``clock_edges``)
+     - 79.4 ns
+     - 79.1 ns
+     - 79.2 ns
+     - 79.4 ns
+   * - nonoverlap_min, nonoverlap_max (``clock_edges``)
+     - 2.33, 2.46 ns
+     - 2.02, 2.14 ns
+     - 1.92, 2.03 ns
+     - 2.70, 2.85 ns
+   * - cmp_lead, cmp_after_freeze (``clock_edges``)
+     - 1.90, 0.79 ns
+     - 1.57, 1.32 ns
+     - 1.56, 0.64 ns
+     - 2.10, 1.82 ns
+   * - threshold errors, both paths (``comp_threshold``)
+     - +3.25, −3.25 mV
+     - +3.75, −3.75 mV
+     - +3.25, −3.25 mV
+     - +4.25, −3.75 mV
+   * - decision_time (``comp_threshold``)
+     - 0.97 ns
+     - 0.99 ns
+     - 0.77 ns
+     - 1.47 ns
+   * - ladder_tap_settling (``comp_threshold``)
+     - 0.67 mV
+     - 0.52 mV
+     - 0.63 mV
+     - 0.54 mV
+
+The crossing ff, 1.7 V, 85 °C is the own row ``residue_gain_low_supply_hot`` in CI.
 
 Benches
 -------
@@ -138,6 +407,35 @@ Integrated noise is in volts
    ngspice's ``onoise_total`` is the rms value, not its square. The first noise
    figure took its square root once more.
 
+Comparator kick in the residue-gain reads
+   The ``mdac``-only ``mdac_gain`` first read bank A −1.2 % and bank B −0.27 % at tt
+   (schematic). At the default tolerances one time step of about 0.4 ns spanned the
+   fall of φ2e, the opening of the sampling bank's top-plate switch and the rise of
+   ``cmp``, so values interpolated at the crossing, and the held charge itself, took
+   in part of the comparator kick. Outputs are now read 1 ns ahead of the φ2e
+   crossing, and a bench-only marker source places time-step breakpoints every 0.2 ns
+   from 0.3 ns before each fall of φ2e. The figures then match a run with 0.02 ns
+   steps at the same CPU time.
+
+Reference of the DAC path
+   ``mdac_gain`` first took the reference from the ideal sources behind the 20 Ω
+   source resistance, so the drop of the ladder current there (about 0.07 %) read as
+   a DAC gain error of the MDAC. That drop has its own share of the code-error budget
+   (the architecture, Budgets), and the bench now reads the reference at the MDAC's
+   pins.
+
+First conversion after reset
+   The first conversion after reset ran with the output common mode 63 mV below vcm
+   when step 1 was frozen, and every later one within +3.9 to +4.7 mV (``adc_dc`` at
+   tt, schematic). The converter benches convert and discard one conversion after
+   reset and record the common-mode error of each measured conversion, and the code
+   scripts refuse any conversion more than 20 mV from vcm.
+
+Stuck data bits
+   A stuck or swapped low data bit moved a code by 1 to 4 LSB, inside the 4 LSB of
+   ``dc_codes``. The converter benches save the nine step codes, and the code scripts
+   refuse a conversion whose data is not the overlapped sum of its step codes.
+
 Simulation time of a conversion
    One conversion with all five blocks and the logic took about 73 s of CPU time with
    ``reltol=1e-4 method=gear`` and about 49 s with ``reltol=1e-3`` and the default
@@ -147,3 +445,9 @@ Simulation time of a conversion
    ``reltol=1e-3``, which moved ``mdac_gain`` at tt by 0.005 % (−0.2655 % against
    −0.2707 %). After the OTA and comparator were reduced to about 590 transistors,
    ``adc_typ`` at tt took 907 s for 33 us of transient, about 57 s a conversion.
+   The KLU solver and a 2 ns step limit in place of 0.5 ns brought ``adc_typ`` at tt
+   to 490 s for 35 µs, about 28 s for the 2 µs of a conversion, with the codes of
+   ``adc_dc`` unchanged. A 5 ns limit saved at most 7 % more and was not kept, and
+   input steps placed on clock edges saved 2 to 3.5 %, within the spread of the
+   machine. ``mdac_gain`` runs 0.35 µs and then 10.0 µs in about 140 s of CPU time
+   for each corner.

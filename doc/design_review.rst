@@ -48,9 +48,9 @@ Findings of the first review
      - The OTA offset divided by β adds up to about 2.5 LSB of converter offset
        (σ), which ``dc_codes`` without mismatch never shows.
      - major
-     - Offset storage in the OTA during the φ1 reset, at most 0.5 mV at 3σ.
-     - Not built yet: offset storage and ``make mismatch`` stand in the pending list
-       under ``offset-storage``.
+     - Offset storage in the OTA, at most 0.5 mV at 3σ. It is stored in the clear
+       cycles rather than in every φ1 reset (R11, R17).
+     - The own row ``mdac_offset`` (30 samples at tt) and ``make mismatch``.
    * - R5
      - The ladder current through 100 Ω of reference source moves the DAC level by
        2.3 LSB.
@@ -107,9 +107,8 @@ Findings of the second review
      - The ``noise`` bench adds the reset sample. It takes ``.noise`` of the OTA input
        net in the reset network and scales it to the step output by that net's
        capacitance over Cf, which is how the present OTA (without offset storage)
-       passes it on. Offset storage will change the scale to 1/β and must bring its
-       storage capacitor and reset bandwidth into the same term.
-     - ``noise`` at tt, 27 and 85 °C; offset storage is in the pending list.
+       passes it on. The stored offset adds its own term (R17).
+     - ``noise`` at tt, 27 and 85 °C.
    * - S2
      - A constant-gm bias stuck in its zero-current state leaves the OTA outputs at
        vcm through the resets, so the startup row passes on a dead part.
@@ -127,3 +126,136 @@ Findings of the second review
        (3 ns from the clk pin, clock tree included) at the slow and fast corners,
        count those paths in ``setup_slack_ns`` and fail on any unconstrained output.
      - Not built yet: the flow stands in the pending list under ``flow``.
+
+Findings of the third review
+----------------------------
+
+The first build was run at tt, ss and ff with added probes. R10 to R16 are faults of
+the circuit or of a bench that every row passed over.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 28 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R10
+     - At ±0.4 V per side the output cascodes left saturation at ff, worst at 1.7 V
+       and 85 °C, while ``mdac_gain`` drove only ±0.3 V with code 01 and passed.
+     - blocker
+     - The cascode gates come from self-cascode stacks that track the vdsat of the
+       current sources, the mirrors run at half their former density and MPCP and
+       MPCN are 200/1. ``mdac_gain`` prints the worst error of ±0.3 and ±0.4 V per
+       side, of codes 00, 01 and 10 and of the DAC path.
+     - ``residue_gain`` at tt, ss and ff; the own row ``residue_gain_low_supply_hot``
+       (ff, 1.7 V, vcm 0.85 V); the own row ``ota_gain_swing`` at ff.
+   * - R11
+     - The OTA offset divided by β gave a converter offset of about 7 LSB at 3σ.
+     - blocker
+     - An auxiliary input pair stores the offset in the φ2 halves of the clear
+       cycles and holds it through the nine steps.
+     - The own row ``mdac_offset`` (30 samples at tt) in CI; ``make mismatch``
+       (30 samples of ``adc_dc`` at tt) recorded in the design notes.
+   * - R12
+     - The comparators kicked the OTA output before the sampling bank's top-plate
+       switches were off, and the kick was held as a gain error.
+     - major
+     - ``cmp`` starts from a copy of the bank's top-switch driver.
+     - ``cmp_after_freeze`` measured at both gates of the switch inside a loaded
+       ``mdac``, the worse of a 47 % and a 53 % clk, at tt, ss and ff.
+   * - R13
+     - A stuck or swapped low data bit passed every converter row.
+     - major
+     - The converter benches save the step codes, and the code scripts refuse a
+       conversion whose data is not the overlapped sum of its step codes.
+     - ``adc_dc``, ``adc_typ`` and ``redundancy``; the own tests with stuck and
+       swapped bits.
+   * - R14
+     - The comparator thresholds ran only as mismatch samples at tt, with no decision
+       time and no first-step path.
+     - major
+     - Own rows on both thresholds without mismatch and on the first-step path, and
+       on the decision time at ss.
+     - ``threshold_high_nominal``, ``threshold_low_nominal``,
+       ``threshold_high_input``, ``threshold_low_input`` at tt, ss and ff and
+       ``decision_time`` at ss (``comp_threshold``).
+   * - R15
+     - The output clamps of the reset lost to the CMFB, and conversion 0 ran with the
+       output common mode 21 to 36 mV low.
+     - major
+     - The output clamps no longer act in the clear cycles, so nothing fights the
+       CMFB there. The preset of the CMFB node that the review proposed was tried as
+       larger refresh capacitors switched in during clear, which reset the stored
+       offset level (see the design notes), and a preset through the output clamps
+       in clear would do the same, so no preset is built. The converter benches
+       discard the first conversion after reset and refuse a conversion whose output
+       common mode is more than 20 mV from vcm.
+     - ``startup`` at tt, ss and ff; the common-mode column of the converter benches
+       and its own tests.
+   * - R16
+     - The ``noise`` bench read the frozen sample at the OTA output instead of the
+       bottom plates.
+     - minor
+     - The bench reads the voltage across the sampling bank.
+     - ``noise`` at tt, 27 and 85 °C.
+
+Smaller items of the same review: ``ota_loop`` holds the differential operating point
+with the servo of ``noise``; the comparator latches are cleared while ``look_input`` is
+high, and ``comp_threshold`` prints no value unless they start low; ``code_error.tcl``
+refuses repeated rows, ``nan`` and ``inf`` (own tests); the ladder's comment gives the
+time constant, and the own row ``ladder_tap_settling`` holds the kick left after 20 ns.
+
+Findings of the review of the corners, the drawn core and the model
+-------------------------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 28 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R17
+     - Plain offset storage freezes the OTA's wideband noise on the storage
+       capacitor at every step.
+     - blocker
+     - The auxiliary pair has about a fortieth of the main gm, and 1 pF per side
+       joins the outputs while the offset is stored, which narrows the storage loop.
+       ``noise`` adds the stored term from ``.noise`` of the storage network, scaled
+       by the gain from the auxiliary gates to the step output and summed coherently
+       over the steps. ``ota_loop`` adds the storage network, broken at the
+       auxiliary gates.
+     - ``noise`` at tt, 27 and 85 °C; ``loop_stability`` in the amplify, reset and
+       storage networks; ``mdac_offset``.
+   * - R18
+     - ``mdac_gain`` read only bank A.
+     - major
+     - ``mdac_gain`` reads bank B at steps 2 and 4 in the same transient and prints
+       the worse bank.
+     - ``residue_gain`` and ``residue_gain_low_supply_hot``.
+   * - R19
+     - Once ``mdac`` is drawn, the benches that instantiate ``ota`` or ``mdac_bank``
+       alone lose their cells.
+     - major
+     - Those benches instantiate ``mdac`` with static selects.
+     - Not built yet: the drawn core stands in the pending list under ``layout``.
+   * - R20
+     - A fault patched into a drawn cell's schematic no longer reaches the simulated
+       netlist.
+     - major
+     - The CMFB slip moves to a copy of the layout script, and the circuit faults to
+       blocks that stay schematic.
+     - Not built yet: the pending list holds ``fault-layout``; the CMFB fault stays in
+       ``cells/ota.sch`` until the core is drawn.
+   * - R21
+     - The converter benches of both issues would take about 157 CPU minutes.
+     - major
+     - ``mdac_gain`` is an ``mdac``-only deck that steps through its cases in
+       10.35 µs (about 140 s of CPU time a corner), and the converter benches run
+       with KLU and a 2 ns step limit.
+     - The wall time of ``make check`` recorded in the README.

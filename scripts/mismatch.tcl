@@ -1,5 +1,6 @@
 # signed code error of each DC input over mismatch samples: mean, sigma and
-# |mean| + 3 sigma, one code file of the converter benches per sample
+# |mean| + 3 sigma, one code file of the converter benches per sample; with -mean,
+# the mean signed error of one code file, which follows the converter offset
 namespace eval mismatch {}
 
 source [file join [file dirname [info script]] codes.tcl]
@@ -40,6 +41,15 @@ proc mismatch::table {paths vref} {
     return $table
 }
 
+proc mismatch::mean {path vref} {
+    set total 0
+    set rows [codes::read $path {input code steps cm_error_mv} input]
+    foreach row $rows {
+        incr total [expr {[dict get $row code] - [codes::ideal [dict get $row input] $vref]}]
+    }
+    return [expr {$total / double([llength $rows])}]
+}
+
 proc mismatch::worst {table} {
     set worst [lindex $table 0]
     foreach line $table {
@@ -52,8 +62,20 @@ proc mismatch::worst {table} {
 
 if {[info script] eq $::argv0} {
     if {[llength $argv] < 1} {
-        puts stderr "usage: tclsh mismatch.tcl CODE_FILE..."
+        puts stderr "usage: tclsh mismatch.tcl CODE_FILE... | -mean CODE_FILE"
         exit 2
+    }
+    if {[lindex $argv 0] eq "-mean"} {
+        if {[llength $argv] != 2} {
+            puts stderr "usage: tclsh mismatch.tcl -mean CODE_FILE"
+            exit 2
+        }
+        if {[catch {set mean [mismatch::mean [lindex $argv 1] [codes::reference]]} message]} {
+            puts stderr "mismatch: $message"
+            exit 1
+        }
+        puts [format "mean_error_lsb = %.4f" $mean]
+        exit 0
     }
     if {[catch {
         set table [mismatch::table $argv [codes::reference]]

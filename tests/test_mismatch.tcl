@@ -29,6 +29,12 @@ test mismatch_worst_first_negative {mismatch_run [case mismatch_low_first.txt] [
 test mismatch_files_swapped {mismatch_run [case mismatch_second.txt] [case mismatch_first.txt]} \
     {0 {worst_mean_3sigma_lsb = 4.24}}
 
+# mean signed error of one file
+test mismatch_mean_zero {mismatch_run -mean [case mismatch_first.txt]} {0 {mean_error_lsb = 0.0000}}
+test mismatch_mean_negative {mismatch_run -mean [case mismatch_low_first.txt]} {0 {mean_error_lsb = -1.3333}}
+test mismatch_mean_missing_file {lindex [mismatch_run -mean [case no_such_file.txt]] 0} 1
+test mismatch_mean_two_files {lindex [mismatch_run -mean [case mismatch_first.txt] [case mismatch_second.txt]] 0} 2
+
 # inputs that must fail
 test mismatch_one_file {lindex [mismatch_run [case mismatch_first.txt]] 0} 1
 test mismatch_other_inputs {lindex [mismatch_run [case mismatch_first.txt] [case mismatch_other_input.txt]] 0} 1

@@ -7,8 +7,9 @@ the DAC level, the other samples the OTA output. Two StrongARM comparators with
 differential-difference inputs compare the residue with plus and minus Vref/4 taken
 straight from a resistor ladder, so no threshold is sampled and no clock phase is spent
 on it. Each of the nine steps resolves a 1.5-bit code, and the logic adds the codes with
-one bit of overlap. The circuit is transistor level on the sky130A kit; the control
-logic is SystemVerilog.
+one bit of overlap. The OTA stores its own offset on an auxiliary input pair in the
+clear cycles of every conversion and holds it through the nine steps. The circuit is
+transistor level on the sky130A kit; the control logic is SystemVerilog.
 
 ```
             inp/inn ──┬───────────────────────────┐
