@@ -449,5 +449,7 @@ Simulation time of a conversion
    to 490 s for 35 µs, about 28 s for the 2 µs of a conversion, with the codes of
    ``adc_dc`` unchanged. A 5 ns limit saved at most 7 % more and was not kept, and
    input steps placed on clock edges saved 2 to 3.5 %, within the spread of the
-   machine. ``mdac_gain`` runs 0.35 µs and then 10.0 µs in about 140 s of CPU time
-   for each corner.
+   machine. With the offset storage, the replica driver of the clock generator and
+   the latch clear of the comparator, ``adc_typ`` at tt took 641.8 s (36.7 s a
+   conversion) on an idle machine. ``mdac_gain`` runs 0.35 µs and then 10.0 µs in
+   about 140 s of CPU time for each corner.

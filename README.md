@@ -35,17 +35,17 @@ no layout yet). The limits are the specification's; rows marked open stand in
 
 | Row | Limit | Figure | Run (schematic netlists) | Status |
 |---|---|---|---|---|
-| dc_codes | at most 4 LSB | 1 LSB | adc_dc, worst of tt, ss, ff | met |
+| dc_codes | at most 4 LSB | 1 LSB | adc_dc, tt, ss and ff | met |
 | typical_codes | at most 4 LSB | 1 LSB | adc_typ, tt | met |
 | redundancy | at most 3 LSB | 0 LSB | redundancy, tt and ss | met |
 | power | at most 1.7 mW | 0.399 mW | adc_typ, tt | met |
-| residue_gain | within ±0.2 % | −0.085 % (−0.047 % to −0.085 %) | mdac_gain, worst ff | met |
-| threshold_high | within ±80 mV, 3σ | −30.4 to +30.3 mV | comp_threshold, 30 samples, worst tt | met |
-| threshold_low | within ±80 mV, 3σ | −24.1 to +24.0 mV | comp_threshold, 30 samples, worst tt | met |
-| noise | at most 250 µV | 224.7 µV (202.1 µV at 27 °C) | noise, tt at 85 °C | met |
-| loop_stability | at least 60° | 70.0° | ota_loop, worst ff | met |
-| cmfb_stability | at least 45° | 83.9° | ota_loop, worst ss | met |
-| startup | at most 20 mV | 5.9 mV | startup, worst ff | met |
+| residue_gain | within ±0.2 % | −0.167 % (−0.122 % to −0.167 %) | mdac_gain, both banks, worst ss | met |
+| threshold_high | within ±80 mV, 3σ | −31.9 to +36.7 mV | comp_threshold, 30 samples, tt | met |
+| threshold_low | within ±80 mV, 3σ | −31.2 to +28.2 mV | comp_threshold, 30 samples, tt | met |
+| noise | at most 250 µV | 228.7 µV (207.3 µV at 27 °C) | noise, tt at 85 °C | met |
+| loop_stability | at least 60° | 72.3° | ota_loop, amplify, reset and storage networks, worst ff | met |
+| cmfb_stability | at least 45° | 83.0° | ota_loop, worst ss | met |
+| startup | at most 20 mV | 10.9 mV | startup, worst ff | met |
 | logic_failures | 0 | 0 | logic (Icarus) | met |
 | logic_compared | at least 1000 | 1222 | logic (Icarus) | met |
 | logic_reset | 0 | 0 | logic (Icarus) | met |
@@ -55,12 +55,27 @@ no layout yet). The limits are the specification's; rows marked open stand in
 | model_sfdr (stretch) | at least 66 dB |  | model not built | not measured |
 | flow_setup_slack, flow_hold_slack, flow_violations | 0 or better |  | flow not built | open |
 
+The project's own rows, which hold the plan's budgets, are met in the same run:
+
+| Own row | Limit | Figure | Run (schematic netlists) |
+|---|---|---|---|
+| residue_gain_low_supply_hot | within ±0.2 % | −0.197 % | mdac_gain, ff at 1.7 V, vcm 0.85 V |
+| mdac_offset | within ±1 LSB, 3σ | −0.70 to +0.76 LSB | offset, 30 samples, tt |
+| ota_gain_swing | at least 67 dB | 68.0 dB | ota_gain, ff |
+| threshold errors without mismatch, both paths | within ±20 mV | −4.25 to +4.25 mV | comp_threshold, worst ss |
+| decision_time | at most 2.0 ns | 1.52 ns | comp_threshold, ss |
+| ladder_tap_settling | at most 1 mV | 0.78 mV | comp_threshold, worst ff |
+| cmp_after_freeze | at least 0 ns | 0.64 ns | clock_edges, at the top-plate switch gates in the mdac, worst ff |
+| amplify_window | at least 75 ns | 79.2 ns | clock_edges, 47 % and 53 % clk, worst ff |
+| switch_loop, switch_dac, switch_input | at most 1, 1 and 2 kΩ | 873, 873 and 1581 Ω | switch_ron, ss |
+
 The figures come from one `make check` in a fresh clone (`signoff run signoff/dacyc.toml`,
-corners tt, ss and ff as the rows require). The project's own rows on the switches at ss
-(873 Ω loop and DAC, 1581 Ω input) and on the clock edges (amplify window at least 79.0 ns
-for a 47 % to 53 % clk, non-overlap 2.2 to 3.2 ns) are met in the same run. One conversion
-takes about 57 s of CPU time (adc_typ at tt), against the plan's 30 s, and the whole
-`make check` took 16 minutes on 8 cores.
+corners tt, ss and ff as the rows require), which took 17 minutes 46 seconds on 8 cores
+(137 minutes of CPU time). One conversion takes 36.7 s of CPU time (adc_typ at tt, 641.8 s
+for 35 µs of transient on an idle machine), against the plan's 30 s. Outside CI,
+`make mismatch` (30 samples of adc_dc at tt) and `make crossings` (each block's shortest
+bench at the four crossings of the ranges) are recorded in the design notes, under
+Mismatch and Crossings.
 
 ## Building and checking
 
@@ -71,6 +86,8 @@ GNU make, and the sky130A kit under `$PDK_ROOT` (default `/opt/pdk`).
 ```
 make          # netlists, logic, and the typical conversion (adc_typ at tt)
 make check    # the above, the own tests, signoff run on each configuration, the pending list
+make mismatch # outside CI: 30 mismatch samples of adc_dc at tt and their table of errors
+make crossings # outside CI: the shortest benches at the crossings of the ranges
 ```
 
 Only a run whose last line is `SIGNOFF PASS` is signed off. While rows or parts stand in
@@ -90,7 +107,7 @@ self-checking logic bench runs in Icarus.
 | `spice/` | the levels above the leaves: mdac (two banks and the OTA) and dacyc |
 | `logic/` | the control logic, its Verilator wrapper and its self-checking bench |
 | `benches/` | ngspice decks of every row |
-| `scripts/` | code-error measurements in Tcl |
-| `signoff/` | the configuration, the locked limits and the pending list |
+| `scripts/` | code-error and mismatch measurements in Tcl |
+| `signoff/` | the configuration, the locked limits and the pending list; `signoff/extra/` holds the configurations of `make mismatch` and `make crossings` |
 | `tests/` | own tests of the measurements, test inputs in `tests/cases/`, planted faults in `tests/faults/` |
 | `doc/` | design review and design notes |
