@@ -117,6 +117,17 @@ Cascodes at the full-scale residue
    was not kept. In the last row bank A at 0.4 V per side reads −0.179 % at the
    crossing, where the p cascode keeps about 40 mV above its vdsat.
 
+OTA slew at the slow corner
+   The plan asks for 40 V/µs into about 1.9 pF, a tail current of about 76 µA. The
+   tail reads 57 µA at ss in the first OTA (30 V/µs) and 62.6 µA in the rebiased one
+   (33 V/µs, ``startup`` at ss, schematic). A tail of W = 200 µm in place of 160 µm
+   read 78.1 µA at ss (41 V/µs) and raised the gain at 0.32 V per side to 67.7 dB at
+   ss, but the cascode branches fell to 13.7 µA at ss. ``mdac_gain`` at ss then read
+   −0.128 % at 0.3 V per side and +0.019 % on the DAC path at 0.4 V per side, so the
+   large steps no longer settle alike, and it was not kept. The kept OTA holds
+   ``residue_gain`` at ss (−0.167 %) with the 75 ns window, and the budget stands in
+   the pending list at 33 V/µs.
+
 Offset stored in φ1 took the comparator kick
    The first offset storage ran its loop in every φ1. The residue gain error at tt
    rose to −0.85 % at 0.4 V per side (``mdac_gain``, converter deck of the time,
@@ -254,7 +265,7 @@ Mismatch
 --------
 
 Thirty fixed-seed samples of ``adc_dc`` at tt (schematic, ``make mismatch``) gave the
-signed code errors below, tabulated by ``scripts/mismatch.tcl``. The worst |mean| + 3σ
+signed code errors below, tabulated by ``scripts/mismatch.tcl``. The worst \|mean\| + 3σ
 is 1.90 LSB, against the 4 LSB of ``dc_codes``. Every sample's worst error was 1 LSB.
 The mean signed error of the eight inputs, which follows the converter offset, reads
 +0.16 LSB with σ = 0.29 LSB. The first build read about 2.3 LSB of σ on eight samples.
@@ -265,7 +276,7 @@ The mean signed error of the eight inputs, which follows the converter offset, r
    * - Input
      - Mean
      - σ
-     - |mean| + 3σ
+     - \|mean\| + 3σ
    * - −0.7200 V
      - +0.20 LSB
      - 0.41 LSB
