@@ -1,7 +1,5 @@
 ota_gain: small-signal gain of the ota alone at zero and at 0.32 V per side
-* The outputs are servoed to each differential target by the inputs, in the amplify
-* phase with the cmfb node held so that the output common mode sits at vcm; the gain is
-* the slope between two targets 20 mV apart.
+* the gain is the slope between two differential outputs 20 mV apart
 
 vsupply vdd 0 {vdd}
 vcm vcm 0 {vcm}

@@ -313,7 +313,8 @@ The mean signed error of the eight inputs, which follows the converter offset, r
 ``signoff`` refused the first form of the target's row, which judged the worst
 error of each sample, as not measured, because all thirty samples gave the same
 count. The row now judges the mean signed error of each sample (``mean_error_lsb``
-of ``scripts/mismatch.tcl -mean``).
+of ``scripts/mismatch.tcl -mean``), which reads −0.70 to +1.03 LSB at three sigma
+(``make mismatch`` run again, tt, schematic), with the same table as above.
 
 Crossings
 ---------
