@@ -130,10 +130,15 @@ proc codes::read {path columns keys} {
     return $rows
 }
 
+# code minus ideal code of one conversion
+proc codes::signed_error {row vref} {
+    return [expr {[dict get $row code] - [codes::ideal [dict get $row input] $vref]}]
+}
+
 proc codes::max_error {rows vref} {
     set worst 0
     foreach row $rows {
-        set error [expr {abs([dict get $row code] - [codes::ideal [dict get $row input] $vref])}]
+        set error [expr {abs([codes::signed_error $row $vref])}]
         set worst [expr {max($worst, $error)}]
     }
     return $worst

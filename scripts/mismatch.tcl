@@ -5,6 +5,15 @@ namespace eval mismatch {}
 
 source [file join [file dirname [info script]] codes.tcl]
 
+# input and signed error of each conversion of one code file
+proc mismatch::errors {path vref} {
+    set pairs {}
+    foreach row [codes::read $path {input code steps cm_error_mv} input] {
+        lappend pairs [dict get $row input] [codes::signed_error $row $vref]
+    }
+    return $pairs
+}
+
 proc mismatch::table {paths vref} {
     if {[llength $paths] < 2} {
         error "need at least two code files, got [llength $paths]"
@@ -12,10 +21,9 @@ proc mismatch::table {paths vref} {
     set errors [dict create]
     foreach path $paths {
         set inputs {}
-        foreach row [codes::read $path {input code steps cm_error_mv} input] {
-            set input [dict get $row input]
+        foreach {input error} [mismatch::errors $path $vref] {
             lappend inputs $input
-            dict lappend errors $input [expr {[dict get $row code] - [codes::ideal $input $vref]}]
+            dict lappend errors $input $error
         }
         if {[info exists first]} {
             if {[lsort -real $inputs] ne [lsort -real $first]} {
@@ -42,12 +50,8 @@ proc mismatch::table {paths vref} {
 }
 
 proc mismatch::mean {path vref} {
-    set total 0
-    set rows [codes::read $path {input code steps cm_error_mv} input]
-    foreach row $rows {
-        incr total [expr {[dict get $row code] - [codes::ideal [dict get $row input] $vref]}]
-    }
-    return [expr {$total / double([llength $rows])}]
+    set values [dict values [mismatch::errors $path $vref]]
+    return [expr {[tcl::mathop::+ {*}$values] / double([llength $values])}]
 }
 
 proc mismatch::worst {table} {
