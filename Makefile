@@ -6,16 +6,28 @@ NETLISTS := $(CELLS:%=build/cells/%.spice)
 RTL := logic/dacyc_ctrl.sv
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all netlists logic typical check tests logic-bench signoff mismatch crossings clean
+.PHONY: all netlists logic layout typical check tests logic-bench signoff mismatch crossings clean
 
-all: netlists logic typical
+all: netlists logic layout typical
 
-netlists: $(NETLISTS)
+netlists: $(NETLISTS) build/cells/mdac.spice
 
 build/cells/%.spice: cells/%.sch
 	@mkdir -p $(HOME)/.xschem build/cells
 	xschem --rcfile $(XSCHEMRC) -n -s -q -x --tcl 'set undo_type memory' -o build/cells -N $*.spice $<
 	@test -s $@
+
+# the schematic that the drawn mdac is matched against: its level with the two leaves
+build/cells/mdac.spice: spice/mdac.spice build/cells/ota.spice build/cells/mdac_bank.spice
+	cat spice/mdac.spice > $@
+	sed -e 's/^\*\*\.subckt/.subckt/' -e 's/^\*\*\.ends/.ends/' -e '/^\.end$$/d' build/cells/ota.spice build/cells/mdac_bank.spice >> $@
+
+layout: build/layout/mdac.gds
+
+build/layout/mdac.gds: layout/mdac.tcl
+	@mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/mdac.tcl > build/layout/magic.log 2>&1 || { tail -20 build/layout/magic.log; exit 1; }
+	@test -s $@ || { tail -20 build/layout/magic.log; exit 1; }
 
 logic: build/logic/dacyc_ctrl.so build/logic/dacyc_ctrl_tb.vvp
 

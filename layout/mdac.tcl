@@ -399,13 +399,49 @@ proc draw_caps {} {
         set high [tcl::mathfunc::max {*}$ys]
         if {[string match *_top_* $net]} {
             rect m4 [expr {$x - 0.3}] [expr {$low - 0.22}] [expr {$x + 0.3}] [expr {$high + 0.22}]
+            port_label $net m4 $x $high
         } else {
             rect m3 [expr {$x - 0.2}] [expr {$low - 0.19}] [expr {$x + 0.2}] [expr {$high + 0.19}]
+            port_label $net m3 $x $high
         }
     }
+
+    # the dummy ring, tied to vss in the core
+    lassign [box_of unit_5_0] x0 y0 x1 y1
+    port_label dummy m4 [expr {$x0 + 12.63}] [expr {$y0 + 2.0}]
 }
 
 # the core: array in the middle, a bank on each side, ota above, cell mdac
+
+proc cell_bbox {cell} {
+    global current_cell
+    load $cell
+    select top cell
+    set values [box values]
+    load $current_cell
+    return [lmap value $values {expr {$value / 200.0}}]
+}
+
+# a drawn part placed with its lower left corner at x y, mirrored left to right by "h"
+proc place {cell name x y {orientation ""}} {
+    global instances
+    box values [iu $x] [iu $y] [iu $x] [iu $y]
+    if {$orientation eq ""} { getcell $cell } else { getcell $cell $orientation }
+    identify $name
+    dict set instances $name [list $cell $x $y $orientation [cell_bbox $cell]]
+}
+
+# a port of a placed part in the core's coordinates: layer x y
+proc pin {name port} {
+    global instances cell_ports
+    lassign [dict get $instances $name] cell x0 y0 orientation bbox
+    lassign $bbox left bottom right top
+    lassign [dict get $cell_ports $cell $port] layer x y
+    if {$orientation eq "h"} {
+        return [list $layer [expr {$x0 + $right - $x}] [expr {$y0 + $y - $bottom}]]
+    }
+    return [list $layer [expr {$x0 + $x - $left}] [expr {$y0 + $y - $bottom}]]
+}
 
 proc draw_mdac {} {
     begin_cell mdac
