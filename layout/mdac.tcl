@@ -290,70 +290,135 @@ proc lanes {name pairs} {
 proc draw_bank {} {
     begin_cell mdac_bank
 
-    # tracks
-    lanes sd0 {code0_b 3.780 amp_low 3.780 amp_or_samp 3.780 input_on 3.780 feedback_on_b_s1 3.780 feedback_on 3.780 cf_bottom_p 3.780 cf_bottom_n 3.780 vss 3.180 track_b 2.580 clr_b_s1 2.580 clr 2.580 outp 2.580 inp 2.580 outn 2.580 inn 1.980 amp_low_b 1.380 clr_b 1.380 vcm 1.380 amp_low_b_s1 0.780 amp_or_samp_b 0.780 input_on_b 0.780 feedback_on_b 0.780 amp_low_b_s2 0.180 input_on_b_s1 0.180}
-    lanes g0 {code0 10.500 amp_or_samp_b 10.500 track 11.100 input_on 11.100 amp 11.700 track_b 11.700 clr 11.700 samp 12.300 phi2 12.300 feedback_on 12.300 code1_b 12.900 amp_b 12.900 amp_or_samp 12.900 code0_b 13.500 clear_b 13.500 phi2_b 13.500 code1 14.100 clear 14.700}
-    lanes sd1 {code0_b 18.900 amp_low 18.900 amp_or_samp 18.900 input_on 18.900 feedback_on 18.900 cf_bottom_p 18.900 track_b 18.300 clr 18.300 feedback_on_s1 18.300 cf_bottom_n 18.300 vdd 17.700 inp 17.100 inn 17.100 amp_low_b 16.500 clr_b 16.500 vcm 16.500 amp_low_s1 15.900 amp_or_samp_b 15.900 clr_s1 15.900 input_on_b 15.900 feedback_on_b 15.900 outp 15.900 outn 15.900 amp_low_s2 15.300 amp_or_samp_b_s1 15.300 input_on_s1 15.300}
-    lanes g1 {code0 26.860 amp_or_samp_b 26.860 track 27.460 feedback_on_b 27.460 amp 28.060 track_b 28.060 clr_b 28.060 samp 28.660 phi2 28.660 code1_b 29.260 code0_b 29.260 amp_b 29.260 amp_or_samp 29.260 code1 29.860 phi2_b 29.860 clear_b 30.460 input_on_b 30.460 clear 31.060}
-    lanes sd2 {clear_b 34.660 sample_on_b 34.660 dac_high_on 34.660 cs_bottom_p 34.660 cs_bottom_n 34.660 vss 34.060 code1_b 33.460 amp_high 33.460 sample_on_b_s1 33.460 sample_on 33.460 dac_low_on_b 33.460 vrefp 33.460 amp_high_b 32.860 dac_high_on_b 32.860 vrefn 32.860 amp_high_b_s1 32.260 dac_high_on_b_s1 32.260 dac_low_on_b_s1 32.260 dac_low_on 32.260 vcm 32.260 amp_high_b_s2 31.660 outp 31.660 inp 31.660 inn 31.660 outn 31.660}
-    lanes g2 {code1 41.380 code0 41.380 amp_high 41.380 sample_on 41.380 clear 41.980 amp_high_b 41.980 input_on 41.980 phi2 42.580 dac_mid_on 42.580 phi2_b 43.180 dac_high_on 43.180 samp_b 43.780 dac_low_on 43.780 amp 44.380 amp_low_b 44.380 samp 44.980 code1_b 45.580 amp_low 45.580 code0_b 46.180 amp_b 46.180}
-    lanes sd3 {clear_b 50.980 amp_high_s2 50.980 sample_on_b 50.980 dac_high_on 50.980 cs_bottom_p 50.980 code1_b 50.380 amp_high 50.380 sample_on 50.380 dac_low_on_b 50.380 dac_low_on_s1 50.380 cs_bottom_n 50.380 vcm 49.780 vrefp 49.180 vrefn 48.580 vdd 47.980 amp_high_b 47.380 sample_on_s1 47.380 dac_high_on_b 47.380 outp 47.380 inp 47.380 inn 47.380 outn 47.380 amp_high_s1 46.780 dac_high_on_s1 46.780 dac_low_on 46.780}
-    lanes g3 {clear 58.940 amp_high_b 58.940 input_on_b 58.940 code1 59.540 code0 59.540 amp_high 59.540 dac_mid_on_b 59.540 samp_b 60.140 sample_on_b 60.140 amp 60.740 amp_low_b 60.740 dac_high_on_b 60.740 samp 61.340 phi2_b 61.340 code1_b 61.940 phi2 61.940 dac_low_on_b 61.940 code0_b 62.540 amp_b 62.540 amp_low 62.540}
-    lanes sd4 {samp_b 66.740 track_or_samp 66.740 dac_mid_on_s1 66.740 top_vcm_on_b 66.740 top_vcm_on_s1 66.740 top_p 66.740 top_n 66.740 vss 66.140 amp_b 65.540 dac_mid_on_b 65.540 top_vcm_on_b_s1 65.540 vcm 65.540 track_or_samp_b 64.940 dac_mid_on 64.940 sump 64.940 sumn 64.940 amp_mid_b 64.340 loop_on_b 64.340 amp_mid_b_s1 63.740 amp_mid 63.740 dac_mid_on_b_s1 63.740 top_vcm_on 63.740 loop_on_b_s1 63.140 loop_on 63.140}
-    lanes g4 {amp 73.460 loop_on 73.460 samp 74.060 track_or_samp_b 74.060 phi2e 74.660 phi2e_b 75.260 track 75.860 clr 75.860 code0_b 76.460 amp_mid 76.460 track_or_samp 76.460 code0 77.060 amp_b 77.060 phi2 77.660 amp_mid_b 78.260 clr_b 78.260 phi2_b 78.860 top_vcm_on 79.460}
-    lanes sd5 {samp_b 83.660 track_or_samp 83.660 dac_mid_on_s2 83.660 top_vcm_on_b 83.660 top_vcm_on_s2 83.660 top_p 83.660 amp_b 83.060 amp_mid_s1 83.060 dac_mid_on_b 83.060 loop_on_s1 83.060 top_vcm_on_b_s2 83.060 top_n 83.060 vdd 82.460 track_or_samp_b 81.860 dac_mid_on 81.860 vcm 81.860 track_or_samp_b_s1 81.260 amp_mid_b 81.260 top_vcm_on 81.260 sump 81.260 sumn 81.260 amp_mid 80.660 dac_mid_on_b_s2 80.660 loop_on_b 80.660 loop_on 80.060}
-    lanes g5 {samp 91.620 code0_b 91.620 phi2 91.620 phi2e_b 91.620 amp 92.220 loop_on_b 92.220 track 92.820 clr 92.820 track_or_samp_b 93.420 code0 94.020 amp_b 94.020 phi2e 94.020 amp_mid 94.620 track_or_samp 94.620 amp_mid_b 95.220 clr_b 95.220 phi2_b 95.820 top_vcm_on_b 96.420}
+    # The switch nfets are split into nf=1 pieces, because the generator alternates the gate
+    # contacts of short multi-finger devices. The n side mirrors the p side about x = 53.53.
 
-    # row 0, nfet
-    mos Mn11 nfet_01v8 1.370 4.380 {0.5 0.15 1} sd0 g0 {code0_b vss code0}
-    mos Mn1 nfet_01v8 2.960 4.380 {0.5 0.15 1} sd0 g0 {track_b vss track}
-    mos Mn45 nfet_01v8 4.550 4.380 {0.75 0.15 1} sd0 g0 {amp_low_b amp_low_b_s1 amp}
-    mos Mn46 nfet_01v8 5.630 4.380 {0.75 0.15 1} sd0 g0 {amp_low_b_s1 amp_low_b_s2 code1_b}
-    mos Mn47 nfet_01v8 6.710 4.380 {0.75 0.15 1} sd0 g0 {amp_low_b_s2 vss code0_b}
-    mos Mn54 nfet_01v8 8.920 4.380 {0.5 0.15 1} sd0 g0 {amp_low vss amp_b}
-    mos Mn55 nfet_01v8 10.000 4.380 {0.5 0.15 1} sd0 g0 {amp_low vss code1}
-    mos Mn56 nfet_01v8 11.080 4.380 {0.5 0.15 1} sd0 g0 {amp_low vss code0}
-    mos Mn21 nfet_01v8 14.060 4.380 {0.5 0.15 1} sd0 g0 {amp_or_samp_b vss amp}
-    mos Mn22 nfet_01v8 15.140 4.380 {0.5 0.15 1} sd0 g0 {amp_or_samp_b vss samp}
-    mos Mn23 nfet_01v8 17.040 4.380 {0.5 0.15 1} sd0 g0 {amp_or_samp vss amp_or_samp_b}
-    mos Mn57 nfet_01v8 18.630 4.380 {1 0.15 1} sd0 g0 {clr_b clr_b_s1 clear}
-    mos Mn58 nfet_01v8 19.710 4.380 {1 0.15 1} sd0 g0 {clr_b_s1 vss track_b}
-    mos Mn63 nfet_01v8 21.610 4.380 {0.5 0.15 1} sd0 g0 {clr vss clear_b}
-    mos Mn64 nfet_01v8 22.690 4.380 {0.5 0.15 1} sd0 g0 {clr vss track}
-    mos Mn65 nfet_01v8 25.360 4.380 {1 0.15 1} sd0 g0 {input_on_b input_on_b_s1 phi2}
-    mos Mn66 nfet_01v8 26.440 4.380 {1 0.15 1} sd0 g0 {input_on_b_s1 vss track}
-    mos Mn71 nfet_01v8 28.340 4.380 {0.84 0.15 1} sd0 g0 {input_on vss phi2_b}
-    mos Mn72 nfet_01v8 29.420 4.380 {0.84 0.15 1} sd0 g0 {input_on vss track_b}
-    mos Mn93 nfet_01v8 31.320 4.380 {0.8 0.15 1} sd0 g0 {feedback_on_b feedback_on_b_s1 phi2}
-    mos Mn94 nfet_01v8 32.400 4.380 {0.8 0.15 1} sd0 g0 {feedback_on_b_s1 vss amp_or_samp}
-    mos Mn99 nfet_01v8 34.300 4.380 {0.42 0.15 1} sd0 g0 {feedback_on vss phi2_b}
-    mos Mn100 nfet_01v8 35.380 4.380 {0.42 0.15 1} sd0 g0 {feedback_on vss amp_or_samp_b}
-    mos in_cf_p_n1 nfet_01v8_lvt 50.950 4.380 {3 0.15 1} sd0 g0 {cf_bottom_p inp input_on}
-    mos in_cf_p_n2 nfet_01v8_lvt 52.030 4.380 {3 0.15 1} sd0 g0 {inp cf_bottom_p input_on}
-    mos in_cf_n_n1 nfet_01v8_lvt 54.300 4.380 {3 0.15 1} sd0 g0 {inn cf_bottom_n input_on}
-    mos in_cf_n_n2 nfet_01v8_lvt 55.380 4.380 {3 0.15 1} sd0 g0 {cf_bottom_n inn input_on}
-    mos cf_out_p_n1 nfet_01v8_lvt 47.880 4.380 {5 0.15 1} sd0 g0 {cf_bottom_p outp feedback_on}
-    mos cf_out_p_n2 nfet_01v8_lvt 48.960 4.380 {5 0.15 1} sd0 g0 {outp cf_bottom_p feedback_on}
-    mos cf_out_n_n1 nfet_01v8_lvt 57.370 4.380 {5 0.15 1} sd0 g0 {outn cf_bottom_n feedback_on}
-    mos cf_out_n_n2 nfet_01v8_lvt 58.450 4.380 {5 0.15 1} sd0 g0 {cf_bottom_n outn feedback_on}
-    mos cf_vcm_p_n1 nfet_01v8_lvt 45.670 4.380 {1 0.15 1} sd0 g0 {cf_bottom_p vcm clr}
-    mos cf_vcm_n_n1 nfet_01v8_lvt 60.660 4.380 {1 0.15 1} sd0 g0 {vcm cf_bottom_n clr}
-    tap tn0_0 p 0.600 4.380 1.0
+    # tracks
+    lanes sd0 {
+        code0_b 3.180 amp_low 3.180 amp_or_samp 3.180 input_on 3.180 feedback_on_b_s1 3.180
+        feedback_on 3.180 cf_bottom_p 3.180 cf_bottom_n 3.180 vss 2.580 track_b 1.980 clr_b_s1 1.980
+        clr 1.980 vcm 1.980 amp_low_b 1.380 clr_b 1.380 outp 1.380 inp 1.380 inn 1.380 outn 1.380
+        amp_low_b_s1 0.780 amp_or_samp_b 0.780 input_on_b 0.780 feedback_on_b 0.780 amp_low_b_s2 0.180
+        input_on_b_s1 0.180
+    }
+    lanes g0 {
+        code0 9.900 amp_or_samp_b 9.900 track 10.500 input_on 10.500 amp 11.100 track_b 11.100 clr 11.100
+        samp 11.700 phi2 11.700 feedback_on 11.700 code1_b 12.300 amp_b 12.300 amp_or_samp 12.300
+        code0_b 12.900 clear_b 12.900 phi2_b 12.900 code1 13.500 clear 14.100
+    }
+    lanes sd1 {
+        code0_b 18.900 amp_low 18.900 amp_or_samp 18.900 input_on 18.900 feedback_on 18.900
+        cf_bottom_p 18.900 track_b 18.300 clr 18.300 feedback_on_s1 18.300 cf_bottom_n 18.300 vdd 17.700
+        inp 17.100 inn 16.500 amp_low_b 15.900 clr_b 15.900 vcm 15.900 amp_low_s1 15.300
+        amp_or_samp_b 15.300 clr_s1 15.300 input_on_b 15.300 feedback_on_b 15.300 outp 15.300 outn 15.300
+        amp_low_s2 14.700 amp_or_samp_b_s1 14.700 input_on_s1 14.700
+    }
+    lanes g1 {
+        code0 26.860 amp_or_samp_b 26.860 track 27.460 feedback_on_b 27.460 amp 28.060 track_b 28.060
+        clr_b 28.060 samp 28.660 phi2 28.660 code1_b 29.260 code0_b 29.260 amp_b 29.260 amp_or_samp 29.260
+        code1 29.860 phi2_b 29.860 clear_b 30.460 input_on_b 30.460 clear 31.060
+    }
+    lanes sd2 {
+        clear_b 34.660 sample_on_b 34.660 dac_high_on 34.660 cs_bottom_p 34.660 cs_bottom_n 34.660
+        vss 34.060 code1_b 33.460 amp_high 33.460 sample_on_b_s1 33.460 sample_on 33.460 dac_low_on_b 33.460
+        vrefp 33.460 amp_high_b 32.860 dac_high_on_b 32.860 vrefn 32.860 amp_high_b_s1 32.260
+        dac_high_on_b_s1 32.260 dac_low_on_b_s1 32.260 dac_low_on 32.260 vcm 32.260 amp_high_b_s2 31.660
+        outp 31.660 inp 31.660 inn 31.660 outn 31.660
+    }
+    lanes g2 {
+        code1 41.380 code0 41.380 amp_high 41.380 sample_on 41.380 clear 41.980 amp_high_b 41.980
+        input_on 41.980 phi2 42.580 dac_mid_on 42.580 phi2_b 43.180 dac_high_on 43.180 samp_b 43.780
+        dac_low_on 43.780 amp 44.380 amp_low_b 44.380 samp 44.980 code1_b 45.580 amp_low 45.580
+        code0_b 46.180 amp_b 46.180
+    }
+    lanes sd3 {
+        clear_b 50.980 amp_high_s2 50.980 sample_on_b 50.980 dac_high_on 50.980 cs_bottom_p 50.980
+        code1_b 50.380 amp_high 50.380 sample_on 50.380 dac_low_on_b 50.380 dac_low_on_s1 50.380
+        cs_bottom_n 50.380 vcm 49.780 vrefp 49.180 vrefn 48.580 vdd 47.980 amp_high_b 47.380
+        sample_on_s1 47.380 dac_high_on_b 47.380 outp 47.380 inp 47.380 inn 47.380 outn 47.380
+        amp_high_s1 46.780 dac_high_on_s1 46.780 dac_low_on 46.780
+    }
+    lanes g3 {
+        clear 58.940 amp_high_b 58.940 input_on_b 58.940 code1 59.540 code0 59.540 amp_high 59.540
+        dac_mid_on_b 59.540 samp_b 60.140 sample_on_b 60.140 amp 60.740 amp_low_b 60.740
+        dac_high_on_b 60.740 samp 61.340 phi2_b 61.340 code1_b 61.940 phi2 61.940 dac_low_on_b 61.940
+        code0_b 62.540 amp_b 62.540 amp_low 62.540
+    }
+    lanes sd4 {
+        samp_b 66.740 track_or_samp 66.740 dac_mid_on_s1 66.740 top_vcm_on_b 66.740 top_vcm_on_s1 66.740
+        top_p 66.740 top_n 66.740 vss 66.140 amp_b 65.540 dac_mid_on_b 65.540 top_vcm_on_b_s1 65.540
+        vcm 65.540 track_or_samp_b 64.940 dac_mid_on 64.940 sump 64.940 sumn 64.940 amp_mid_b 64.340
+        loop_on_b 64.340 amp_mid_b_s1 63.740 amp_mid 63.740 dac_mid_on_b_s1 63.740 top_vcm_on 63.740
+        loop_on_b_s1 63.140 loop_on 63.140
+    }
+    lanes g4 {
+        amp 73.460 loop_on 73.460 samp 74.060 track_or_samp_b 74.060 phi2e 74.660 phi2e_b 75.260
+        track 75.860 clr 75.860 code0_b 76.460 amp_mid 76.460 track_or_samp 76.460 code0 77.060 amp_b 77.060
+        phi2 77.660 amp_mid_b 78.260 clr_b 78.260 phi2_b 78.860 top_vcm_on 79.460
+    }
+    lanes sd5 {
+        samp_b 83.660 track_or_samp 83.660 dac_mid_on_s2 83.660 top_vcm_on_b 83.660 top_vcm_on_s2 83.660
+        top_p 83.660 amp_b 83.060 amp_mid_s1 83.060 dac_mid_on_b 83.060 loop_on_s1 83.060
+        top_vcm_on_b_s2 83.060 top_n 83.060 vdd 82.460 track_or_samp_b 81.860 dac_mid_on 81.860 vcm 81.860
+        track_or_samp_b_s1 81.260 amp_mid_b 81.260 top_vcm_on 81.260 sump 81.260 sumn 81.260 amp_mid 80.660
+        dac_mid_on_b_s2 80.660 loop_on_b 80.660 loop_on 80.060
+    }
+    lanes g5 {
+        samp 91.620 code0_b 91.620 phi2 91.620 phi2e_b 91.620 amp 92.220 loop_on_b 92.220 track 92.820
+        clr 92.820 track_or_samp_b 93.420 code0 94.020 amp_b 94.020 phi2e 94.020 amp_mid 94.620
+        track_or_samp 94.620 amp_mid_b 95.220 clr_b 95.220 phi2_b 95.820 top_vcm_on_b 96.420
+    }
+
+    # cf switches and their drivers, nfet row
+    mos Mn11 nfet_01v8 1.370 3.780 {0.5 0.15 1} sd0 g0 {code0_b vss code0}
+    mos Mn1 nfet_01v8 2.960 3.780 {0.5 0.15 1} sd0 g0 {track_b vss track}
+    mos Mn45 nfet_01v8 4.550 3.780 {0.75 0.15 1} sd0 g0 {amp_low_b amp_low_b_s1 amp}
+    mos Mn46 nfet_01v8 5.630 3.780 {0.75 0.15 1} sd0 g0 {amp_low_b_s1 amp_low_b_s2 code1_b}
+    mos Mn47 nfet_01v8 6.710 3.780 {0.75 0.15 1} sd0 g0 {amp_low_b_s2 vss code0_b}
+    mos Mn54 nfet_01v8 8.920 3.780 {0.5 0.15 1} sd0 g0 {amp_low vss amp_b}
+    mos Mn55 nfet_01v8 10.000 3.780 {0.5 0.15 1} sd0 g0 {amp_low vss code1}
+    mos Mn56 nfet_01v8 11.080 3.780 {0.5 0.15 1} sd0 g0 {amp_low vss code0}
+    mos Mn21 nfet_01v8 14.060 3.780 {0.5 0.15 1} sd0 g0 {amp_or_samp_b vss amp}
+    mos Mn22 nfet_01v8 15.140 3.780 {0.5 0.15 1} sd0 g0 {amp_or_samp_b vss samp}
+    mos Mn23 nfet_01v8 17.040 3.780 {0.5 0.15 1} sd0 g0 {amp_or_samp vss amp_or_samp_b}
+    mos Mn57 nfet_01v8 18.630 3.780 {1 0.15 1} sd0 g0 {clr_b clr_b_s1 clear}
+    mos Mn58 nfet_01v8 19.710 3.780 {1 0.15 1} sd0 g0 {clr_b_s1 vss track_b}
+    mos Mn63 nfet_01v8 21.610 3.780 {0.5 0.15 1} sd0 g0 {clr vss clear_b}
+    mos Mn64 nfet_01v8 22.690 3.780 {0.5 0.15 1} sd0 g0 {clr vss track}
+    mos Mn65 nfet_01v8 25.360 3.780 {1 0.15 1} sd0 g0 {input_on_b input_on_b_s1 phi2}
+    mos Mn66 nfet_01v8 26.440 3.780 {1 0.15 1} sd0 g0 {input_on_b_s1 vss track}
+    mos Mn71 nfet_01v8 28.340 3.780 {0.84 0.15 1} sd0 g0 {input_on vss phi2_b}
+    mos Mn72 nfet_01v8 29.420 3.780 {0.84 0.15 1} sd0 g0 {input_on vss track_b}
+    mos Mn93 nfet_01v8 31.320 3.780 {0.8 0.15 1} sd0 g0 {feedback_on_b feedback_on_b_s1 phi2}
+    mos Mn94 nfet_01v8 32.400 3.780 {0.8 0.15 1} sd0 g0 {feedback_on_b_s1 vss amp_or_samp}
+    mos Mn99 nfet_01v8 34.300 3.780 {0.42 0.15 1} sd0 g0 {feedback_on vss phi2_b}
+    mos Mn100 nfet_01v8 35.380 3.780 {0.42 0.15 1} sd0 g0 {feedback_on vss amp_or_samp_b}
+    mos in_cf_p_n1 nfet_01v8_lvt 50.950 3.780 {3 0.15 1} sd0 g0 {cf_bottom_p inp input_on}
+    mos in_cf_p_n2 nfet_01v8_lvt 52.030 3.780 {3 0.15 1} sd0 g0 {inp cf_bottom_p input_on}
+    mos in_cf_n_n1 nfet_01v8_lvt 54.300 3.780 {3 0.15 1} sd0 g0 {inn cf_bottom_n input_on}
+    mos in_cf_n_n2 nfet_01v8_lvt 55.380 3.780 {3 0.15 1} sd0 g0 {cf_bottom_n inn input_on}
+    mos cf_out_p_n1 nfet_01v8_lvt 47.880 3.780 {5 0.15 1} sd0 g0 {cf_bottom_p outp feedback_on}
+    mos cf_out_p_n2 nfet_01v8_lvt 48.960 3.780 {5 0.15 1} sd0 g0 {outp cf_bottom_p feedback_on}
+    mos cf_out_n_n1 nfet_01v8_lvt 57.370 3.780 {5 0.15 1} sd0 g0 {outn cf_bottom_n feedback_on}
+    mos cf_out_n_n2 nfet_01v8_lvt 58.450 3.780 {5 0.15 1} sd0 g0 {cf_bottom_n outn feedback_on}
+    mos cf_vcm_p_n1 nfet_01v8_lvt 45.670 3.780 {1 0.15 1} sd0 g0 {cf_bottom_p vcm clr}
+    mos cf_vcm_n_n1 nfet_01v8_lvt 60.660 3.780 {1 0.15 1} sd0 g0 {vcm cf_bottom_n clr}
+    tap tn0_0 p 0.600 3.780 1.0
     stub tn0_0 a sd0 vss
-    tap tn0_2 p 13.290 4.380 1.0
+    tap tn0_2 p 13.290 3.780 1.0
     stub tn0_2 a sd0 vss
-    tap tn0_4 p 24.590 4.380 1.0
+    tap tn0_4 p 24.590 3.780 1.0
     stub tn0_4 a sd0 vss
-    tap tn0_6 p 37.280 4.380 1.0
+    tap tn0_6 p 37.280 3.780 1.0
     stub tn0_6 a sd0 vss
-    tap tna0 p 53.320 4.380 1.0
+    tap tna0 p 53.320 3.780 1.0
     stub tna0 a sd0 vss
-    tap tnl0 p 44.470 4.380 1.0
+    tap tnl0 p 44.470 3.780 1.0
     stub tnl0 a sd0 vss
-    tap tnr0 p 62.170 4.380 1.0
+    tap tnr0 p 62.170 3.780 1.0
     stub tnr0 a sd0 vss
 
-    # row 1, pfet
+    # cf switches and their drivers, pfet row
     mos Mp12 pfet_01v8 1.370 19.500 {1 0.15 1} sd1 g1 {code0_b vdd code0}
     mos Mp2 pfet_01v8 2.960 19.500 {1 0.15 1} sd1 g1 {track_b vdd track}
     mos Mp48 pfet_01v8 4.550 19.500 {1 0.15 1} sd1 g1 {amp_low_b vdd amp}
@@ -399,7 +464,7 @@ proc draw_bank {} {
     stub tpr0 a sd1 vdd
     rect nwell 0.3 19.100 73.150 26.710
 
-    # row 2, nfet
+    # cs switches and their drivers, nfet row
     mos Mn7 nfet_01v8 1.370 35.260 {0.5 0.15 1} sd2 g2 {clear_b vss clear}
     mos Mn9 nfet_01v8 2.960 35.260 {0.5 0.15 1} sd2 g2 {code1_b vss code1}
     mos Mn25 nfet_01v8 4.550 35.260 {0.75 0.15 1} sd2 g2 {amp_high_b amp_high_b_s1 amp}
@@ -457,7 +522,7 @@ proc draw_bank {} {
     tap tnn1_0 p 64.090 35.260 1.0
     stub tnn1_0 a sd2 vss
 
-    # row 3, pfet
+    # cs switches and their drivers, pfet row
     mos Mp8 pfet_01v8 1.370 51.580 {1 0.15 1} sd3 g3 {clear_b vdd clear}
     mos Mp10 pfet_01v8 2.960 51.580 {1 0.15 1} sd3 g3 {code1_b vdd code1}
     mos Mp28 pfet_01v8 4.550 51.580 {1 0.15 1} sd3 g3 {amp_high_b vdd amp}
@@ -506,7 +571,7 @@ proc draw_bank {} {
     stub tpn1_0 a sd3 vdd
     rect nwell 0.3 51.180 73.150 58.790
 
-    # row 4, nfet
+    # top switches and their drivers, nfet row
     mos Mn3 nfet_01v8 1.370 67.340 {0.5 0.15 1} sd4 g4 {samp_b vss samp}
     mos Mn5 nfet_01v8 2.960 67.340 {0.5 0.15 1} sd4 g4 {amp_b vss amp}
     mos Mn15 nfet_01v8 4.550 67.340 {0.5 0.15 1} sd4 g4 {track_or_samp_b vss track}
@@ -555,7 +620,7 @@ proc draw_bank {} {
     tap tnr2 p 60.380 67.340 1.0
     stub tnr2 a sd4 vss
 
-    # row 5, pfet
+    # top switches and their drivers, pfet row
     mos Mp4 pfet_01v8 1.370 84.260 {1 0.15 1} sd5 g5 {samp_b vdd samp}
     mos Mp6 pfet_01v8 2.960 84.260 {1 0.15 1} sd5 g5 {amp_b vdd amp}
     mos Mp13 pfet_01v8 4.550 84.260 {2 0.15 1} sd5 g5 {track_or_samp_b track_or_samp_b_s1 track}
@@ -672,7 +737,7 @@ proc draw_bank {} {
     extend sd1 cf_bottom_p 73.250
     extend sd1 cf_bottom_n 73.250
     extend sd1 inp 0.200
-    extend sd0 inn 0.200
+    extend sd1 inn 0.200
     extend sd3 vrefp 0.200
     extend sd3 vrefn 0.200
     extend sd3 vcm 0.200
@@ -700,7 +765,7 @@ proc draw_bank {} {
     port_label cf_bottom_p m2 73.350 [track_y sd1 cf_bottom_p]
     port_label cf_bottom_n m2 73.350 [track_y sd1 cf_bottom_n]
     port_label inp m2 0.100 [track_y sd1 inp]
-    port_label inn m2 0.100 [track_y sd0 inn]
+    port_label inn m2 0.100 [track_y sd1 inn]
     port_label vrefp m2 0.100 [track_y sd3 vrefp]
     port_label vrefn m2 0.100 [track_y sd3 vrefn]
     port_label vcm m2 0.100 [track_y sd3 vcm]
