@@ -51,8 +51,14 @@ typical: netlists logic
 tests:
 	tclsh tests/run.tcl
 
-signoff: netlists logic
-	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
+# the configurations run at once, each into its own log, printed when both are done
+signoff: netlists logic layout
+	@mkdir -p build/logs; status=0; pids=""; \
+	for config in $(CONFIGS); do \
+	    signoff run $$config > build/logs/$$(basename $$config .toml).log 2>&1 & pids="$$pids $$!"; \
+	done; \
+	for pid in $$pids; do wait $$pid || status=1; done; \
+	for config in $(CONFIGS); do cat build/logs/$$(basename $$config .toml).log; done; exit $$status
 
 # outside the sign-off: thirty mismatch samples of adc_dc at tt, and each block's
 # shortest bench at the crossings of the ranges
@@ -65,7 +71,7 @@ crossings: netlists logic
 	signoff sim signoff/extra/crossings.toml ota_loop startup switch_ron comp_threshold clock_edges mdac_gain \
 	    --corner $(CROSSINGS) --samples 0 --out build/crossings
 
-check: netlists logic tests signoff
+check: netlists logic layout tests signoff
 	@echo "signoff/pending:"; cat signoff/pending
 
 clean:

@@ -958,8 +958,163 @@ proc pin {name port} {
     return [list $layer [expr {$x0 + $x - $left}] [expr {$y0 + $y - $bottom}]]
 }
 
+# a port of a placed part carried to x on m2 at its own height, then up or down to y
+# on m3 (a column), with the cuts at both ends
+proc pin_to_column {name port x} {
+    lassign [pin $name $port] layer px py
+    rect m2 [expr {min($px, $x) - 0.2}] [expr {$py - 0.15}] [expr {max($px, $x) + 0.2}] [expr {$py + 0.15}]
+    if {$layer eq "m3"} { via2 $px $py }
+    via2 $x $py
+    return $py
+}
+
+# the core's control and supply nets: columns at both sides joined by a bus under the core,
+# and for the ota's nets a second bus above it
+set bus_nets {vss vdd inp inn vrefp vrefn vcm code1 code0 clear phi2 phi2_b phi2e phi2e_b select_a select_b}
+set ota_top_nets {vss vdd vcm clear phi2 phi2_b phi1 phi1_b}
+
 proc draw_mdac {} {
+    global instances bus_nets ota_top_nets
     begin_cell mdac
+    set instances [dict create]
+
+    # array in its own coordinates
+    lassign [cell_bbox mdac_caps] caps_left caps_bottom caps_right caps_top
+    place mdac_caps xcaps $caps_left $caps_bottom
+
+    # The banks sit 2 um up, so that the m2 jogs to their capacitor pins clear the
+    # array's own m2 tracks at the edge spines.
+    lassign [cell_bbox mdac_bank] left bottom right top
+    set bank_width [expr {$right - $left}]
+    set bank_height [expr {$top - $bottom}]
+    set bank_y 2.0
+    set bank_a_x [expr {$caps_left - 1.5 - $bank_width}]
+    set bank_b_x [expr {$caps_right + 1.5}]
+    place mdac_bank xbank_a $bank_a_x $bank_y
+    place mdac_bank xbank_b $bank_b_x $bank_y h
+
+    # capacitor nets: each spine runs to its bank pin's height, then a jog on m2
+    foreach bank {a b} {
+        foreach net {top_p top_n cs_bottom_p cs_bottom_n cf_bottom_p cf_bottom_n} {
+            lassign [pin xbank_$bank $net] layer x y
+            lassign [pin xcaps ${bank}_$net] spine_layer spine_x spine_y
+            if {$spine_layer eq "m4"} {
+                rect m4 [expr {$spine_x - 0.3}] [expr {min($y, $spine_y) - 0.22}] [expr {$spine_x + 0.3}] [expr {max($y, $spine_y) + 0.22}]
+                via2 $spine_x $y
+                via3 $spine_x $y
+                rect m3 [expr {$spine_x - 0.26}] [expr {$y - 0.26}] [expr {$spine_x + 0.26}] [expr {$y + 0.26}]
+            } else {
+                rect m3 [expr {$spine_x - 0.2}] [expr {min($y, $spine_y) - 0.19}] [expr {$spine_x + 0.2}] [expr {max($y, $spine_y) + 0.19}]
+                via2 $spine_x $y
+            }
+            rect m2 [expr {min($x, $spine_x) - 0.2}] [expr {$y - 0.15}] [expr {max($x, $spine_x) + 0.2}] [expr {$y + 0.15}]
+        }
+    }
+
+    # The ota sits above a channel of four m4 tracks: the outputs outside, the summing
+    # nodes between them, so no clock wire runs beside a summing node.
+    set channel_y [expr {max($caps_top, $bank_y + $bank_height) + 1.6}]
+    set analog_tracks [dict create outp $channel_y sump [expr {$channel_y + 0.8}] \
+        sumn [expr {$channel_y + 1.6}] outn [expr {$channel_y + 2.4}]]
+    lassign [cell_bbox ota] left bottom right top
+    set ota_width [expr {$right - $left}]
+    set ota_height [expr {$top - $bottom}]
+    set ota_x [expr {($caps_left + $caps_right - $ota_width) / 2}]
+    set ota_y [expr {$channel_y + 3.6}]
+    place ota xota $ota_x $ota_y
+
+    set spans [dict create]
+    foreach bank {a b} {
+        foreach net {outp sump sumn outn} {
+            lassign [pin xbank_$bank $net] layer x y
+            set track [dict get $analog_tracks $net]
+            rect m3 [expr {$x - 0.2}] [expr {$y - 0.19}] [expr {$x + 0.2}] [expr {$track + 0.19}]
+            via3 $x $track
+            dict lappend spans $net $x
+        }
+    }
+    foreach {port net} {outp outp inn sump inp sumn outn outn} {
+        lassign [pin xota $port] layer x y
+        set track [dict get $analog_tracks $net]
+        if {$layer eq "m2"} { via2 $x $y }
+        rect m3 [expr {$x - 0.2}] [expr {$track - 0.19}] [expr {$x + 0.2}] [expr {$y + 0.19}]
+        via3 $x $track
+        dict lappend spans $net $x
+    }
+    dict for {net xs} $spans {
+        set y [dict get $analog_tracks $net]
+        rect m4 [expr {[tcl::mathfunc::min {*}$xs] - 0.3}] [expr {$y - 0.22}] \
+            [expr {[tcl::mathfunc::max {*}$xs] + 0.3}] [expr {$y + 0.22}]
+    }
+    lassign [pin xbank_a outp] layer x y
+    port_label outp m4 [expr {[tcl::mathfunc::min {*}[dict get $spans outp]]}] [dict get $analog_tracks outp]
+    port_label outn m4 [expr {[tcl::mathfunc::min {*}[dict get $spans outn]]}] [dict get $analog_tracks outn]
+
+    # columns and buses
+    set bus_top [expr {$caps_bottom - 2.0}]
+    set ota_bus [expr {$ota_y + $ota_height + 1.6}]
+    set index 0
+    foreach net [concat $bus_nets {phi1 phi1_b track_a}] {
+        dict set column_a $net [expr {$bank_a_x - 1.5 - 0.8 * $index}]
+        dict set column_b $net [expr {$bank_b_x + $bank_width + 1.5 + 0.8 * $index}]
+        dict set bus $net [expr {$bus_top - 0.8 * $index}]
+        dict set top_bus $net [expr {$ota_bus + 0.8 * $index}]
+        incr index
+    }
+    set reach_a [dict create]
+    set reach_b [dict create]
+    foreach {port net} {inp inp inn inn vrefp vrefp vrefn vrefn vcm vcm code1 code1 code0 code0
+                        clear clear phi2 phi2 phi2_b phi2_b phi2e phi2e phi2e_b phi2e_b
+                        amp select_a samp select_b track track_a vdd vdd vss vss} {
+        dict lappend reach_a $net [pin_to_column xbank_a $port [dict get $column_a $net]]
+    }
+    foreach {port net} {inp inp inn inn vrefp vrefp vrefn vrefn vcm vcm code1 code1 code0 code0
+                        clear clear phi2 phi2 phi2_b phi2_b phi2e phi2e phi2e_b phi2e_b
+                        amp select_b samp select_a track vss vdd vdd vss vss} {
+        dict lappend reach_b $net [pin_to_column xbank_b $port [dict get $column_b $net]]
+    }
+
+    # ota supplies, clocks and common mode from the upper bus
+    foreach net $ota_top_nets {
+        lassign [pin xota $net] layer x y
+        set track [dict get $top_bus $net]
+        if {$layer eq "m2"} { via2 $x $y }
+        rect m3 [expr {$x - 0.2}] [expr {$y - 0.19}] [expr {$x + 0.2}] [expr {$track + 0.19}]
+        via3 $x $track
+        set column [dict get $column_a $net]
+        rect m4 [expr {$column - 0.3}] [expr {$track - 0.22}] [expr {$x + 0.3}] [expr {$track + 0.22}]
+        via3 $column $track
+        dict lappend reach_a $net $track
+    }
+
+    # the dummy ring of the array to vss
+    lassign [pin xcaps dummy] layer x y
+    set track [dict get $bus vss]
+    rect m3 [expr {$x - 0.2}] [expr {$track - 0.19}] [expr {$x + 0.2}] [expr {$caps_bottom + 0.5}]
+    via3 $x $track
+
+    # bus tracks join the two columns of every net that both banks use
+    foreach net $bus_nets {
+        set track [dict get $bus $net]
+        set xa [dict get $column_a $net]
+        set xb [dict get $column_b $net]
+        rect m4 [expr {$xa - 0.3}] [expr {$track - 0.22}] [expr {$xb + 0.3}] [expr {$track + 0.22}]
+        via3 $xa $track
+        via3 $xb $track
+        dict lappend reach_a $net $track
+        dict lappend reach_b $net $track
+    }
+    foreach side {a b} {
+        dict for {net ys} [set reach_$side] {
+            set x [dict get [set column_$side] $net]
+            set low [tcl::mathfunc::min {*}$ys]
+            set high [expr {max([tcl::mathfunc::max {*}$ys], $low + 1.0)}]
+            rect m3 [expr {$x - 0.2}] [expr {$low - 0.19}] [expr {$x + 0.2}] [expr {$high + 0.19}]
+            if {$side eq "a"} { port_label $net m3 $x $high }
+        }
+    }
+
+    gds write build/layout/mdac.gds
 }
 
 if {![info exists parts]} { set parts {ota bank caps mdac} }
