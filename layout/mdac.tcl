@@ -1365,7 +1365,7 @@ proc pin_to_column {name port x} {
 # the core's control and supply nets: columns at both sides joined by a bus under the core,
 # and for the ota's nets a second bus above it
 set bus_nets {vss vdd inp inn vrefp vrefn vcm code1 code0 clear phi2 phi2_b phi2e phi2e_b select_a select_b}
-set ota_top_nets {vss vdd vcm clear phi2 phi2_b phi1 phi1_b}
+set ota_top_nets {vcm clear phi2 phi2_b phi1 phi1_b}
 
 proc draw_mdac {} {
     global instances bus_nets ota_top_nets
@@ -1468,7 +1468,10 @@ proc draw_mdac {} {
         dict lappend reach_b $net [pin_to_column xbank_b $port [dict get $column_b $net]]
     }
 
-    # ota supplies, clocks and common mode from the upper bus
+    # ota rails straight to their columns, clocks and common mode from the upper bus
+    foreach net {vdd vss} {
+        dict lappend reach_a $net [pin_to_column xota $net [dict get $column_a $net]]
+    }
     foreach net $ota_top_nets {
         lassign [pin xota $net] layer x y
         set track [dict get $top_bus $net]
