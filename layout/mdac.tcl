@@ -452,7 +452,7 @@ proc draw_ota {} {
     ota_put MRSF $nfet [expr {$x - 2.1 - 5.4}] {vss n2sl:net6 bias_n} w 2.5 l 2 nf 2
     ota_put MRTAIL $nfet [expr {$x - 2.1 - 5.4 - 5.4}] {vss n2sl:net7 bias_n} w 11 l 2 nf 2
     ota_tap TAP_N2D p [expr {$x - 2.1 - 5.4 - 5.4 - 1.0}] vss
-    ota_resistor RB 52.3 $n1_y 26.5
+    ota_resistor RB 52.3 $n1_y 25.85
     stub RB a n1s vss
     stub RB b n2gr net1
 
