@@ -1,24 +1,39 @@
-ota_gain: small-signal gain of the ota alone at zero and at 0.32 V per side
+ota_gain: small-signal gain of the mdac's ota at zero and at 0.32 V per side
 * the gain is the slope between two differential outputs 20 mV apart
+.include ../spice/mdac.spice
 
 vsupply vdd 0 {vdd}
 vcm vcm 0 {vcm}
+vrefp vrefp 0 {vcm+vref/2}
+vrefn vrefn 0 {vcm-vref/2}
+vinp inp 0 {vcm}
+vinn inn 0 {vcm}
+
+* amplify phase with code 01: bank A closes the loop and bank B samples the outputs
 vphi1 phi1 0 0
 vphi1b phi1_b 0 {vdd}
 vphi2 phi2 0 {vdd}
 vphi2b phi2_b 0 0
+vphi2e phi2e 0 {vdd}
+vphi2eb phi2e_b 0 0
+vtrack_a track_a 0 0
+vselect_a select_a 0 {vdd}
+vselect_b select_b 0 0
 vclear clear 0 0
-xdut inp inn outp outn vcm phi1 phi1_b phi2 phi2_b clear vdd 0 ota
+vcode1 code1 0 0
+vcode0 code0 0 {vdd}
+xdut inp inn outp outn vrefp vrefn vcm phi1 phi1_b phi2 phi2_b phi2e phi2e_b
++ track_a select_a select_b clear code1 code0 vdd 0 mdac
 
 * bench-only servos: the differential input follows the output error, and the cmfb node
-* follows the common-mode error, both at dc
+* follows the common-mode error, both at dc; the feedback capacitors are open at dc
 vtarget target 0 0
-binp inp 0 v = v(vcm) + 0.5*(v(target) - (v(outp) - v(outn)))
-binn inn 0 v = v(vcm) - 0.5*(v(target) - (v(outp) - v(outn)))
-bcmfb xdut.cmfb 0 v = 0.7 + 10*((v(outp) + v(outn))/2 - v(vcm))
+binp xdut.ota_inp 0 v = v(vcm) + 0.5*(v(target) - (v(outp) - v(outn)))
+binn xdut.ota_inn 0 v = v(vcm) - 0.5*(v(target) - (v(outp) - v(outn)))
+bcmfb xdut.xamp.cmfb 0 v = 0.7 + 10*((v(outp) + v(outn))/2 - v(vcm))
 * the aux gates sit at vcm, as the offset storage leaves them without mismatch
-rauxp xdut.aux_p vcm 1k
-rauxn xdut.aux_n vcm 1k
+rauxp xdut.xamp.aux_p vcm 1k
+rauxn xdut.xamp.aux_n vcm 1k
 
 .control
 define smaller(a, b) (a + b - abs(a - b)) / 2
@@ -33,13 +48,13 @@ while k < 3
   let high = centres[k] + 0.01
   alter vtarget dc = $&low
   op
-  let in_low = v(inp) - v(inn)
+  let in_low = v(xdut.ota_inp) - v(xdut.ota_inn)
   let out_low = v(outp) - v(outn)
   set in_low = "$&in_low"
   set out_low = "$&out_low"
   alter vtarget dc = $&high
   op
-  let in_high = v(inp) - v(inn)
+  let in_high = v(xdut.ota_inp) - v(xdut.ota_inn)
   let out_high = v(outp) - v(outn)
   let gains[k] = 20*log10((out_high - $out_low)/(in_high - $in_low))
   let k = k + 1
