@@ -6,9 +6,9 @@ NETLISTS := $(CELLS:%=build/cells/%.spice)
 RTL := logic/dacyc_ctrl.sv
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all netlists logic layout typical check tests logic-bench signoff mismatch crossings clean
+.PHONY: all netlists logic layout layout-png extracted typical check tests logic-bench signoff mismatch crossings clean
 
-all: netlists logic layout typical
+all: netlists logic layout extracted typical
 
 netlists: $(NETLISTS) build/cells/mdac.spice
 
@@ -29,6 +29,18 @@ build/layout/mdac.gds: layout/mdac.tcl
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/mdac.tcl > build/layout/magic.log 2>&1 || { tail -20 build/layout/magic.log; exit 1; }
 	@test -s $@ || { tail -20 build/layout/magic.log; exit 1; }
 
+# the committed picture of the drawn core, made again by hand after the layout changes
+layout-png: build/layout/mdac.gds
+	$(PYTHON_EXE) scripts/layout_png.py $< doc/mdac_layout.png
+
+# the simulation view of the drawn core for the converter benches: signoff's extraction
+# with its fingers merged and couplings under 0.1 fF taken to ground
+extracted: build/extracted/mdac_sim.spice
+
+build/extracted/mdac_sim.spice: build/layout/mdac.gds build/cells/mdac.spice scripts/reduce_extracted.tcl
+	signoff extract signoff/mdac.toml mdac
+	tclsh scripts/reduce_extracted.tcl build/extracted/mdac.spice $@
+
 logic: build/logic/dacyc_ctrl.so build/logic/dacyc_ctrl_tb.vvp
 
 # vlnggen names its library after the first .v file, and there is none
@@ -45,14 +57,14 @@ build/logic/dacyc_ctrl_tb.vvp: logic/dacyc_ctrl_tb.sv $(RTL)
 logic-bench: build/logic/dacyc_ctrl_tb.vvp
 	vvp -n $<
 
-typical: netlists logic
+typical: netlists logic extracted
 	signoff sim signoff/dacyc.toml adc_typ --corner tt
 
 tests:
 	tclsh tests/run.tcl
 
 # the configurations run at once, each into its own log, printed when both are done
-signoff: netlists logic layout
+signoff: netlists logic layout extracted
 	@mkdir -p build/logs; status=0; pids=""; \
 	for config in $(CONFIGS); do \
 	    signoff run $$config > build/logs/$$(basename $$config .toml).log 2>&1 & pids="$$pids $$!"; \
@@ -62,16 +74,16 @@ signoff: netlists logic layout
 
 # outside the sign-off: thirty mismatch samples of adc_dc at tt, and each block's
 # shortest bench at the crossings of the ranges
-mismatch: netlists logic
+mismatch: netlists logic extracted
 	@status=0; signoff sim signoff/extra/mismatch.toml adc_dc_offset --corner tt --samples 30 --out build/mismatch || status=1; \
 	SIGNOFF_VREF=0.8 tclsh scripts/mismatch.tcl build/mismatch/spec/adc_dc_offset/tt_sample_*/codes.txt || status=1; exit $$status
 
 CROSSINGS := ff_low_hot,ss_high_cold,ff_passives_high,ss_passives_low
-crossings: netlists logic
+crossings: netlists logic extracted
 	signoff sim signoff/extra/crossings.toml ota_loop startup switch_ron comp_threshold clock_edges mdac_gain \
 	    --corner $(CROSSINGS) --samples 0 --out build/crossings
 
-check: netlists logic layout tests signoff
+check: netlists logic layout extracted tests signoff
 	@echo "signoff/pending:"; cat signoff/pending
 
 clean:

@@ -4,23 +4,6 @@ clock generator edge order and amplify window at 47 % and 53 % clk duty
 .param period = 166.667n
 .param start = 20n
 
-* a clock generator loaded as in the converter: the mdac core, the ladder and both
-* comparators; bank a samples the ota output every cycle and bank b amplifies
-.subckt clock_slice clk phi1 phi2 phi2e cmp vrefp vrefn vcm vdd vss
-xclock clk phi1 phi1_b phi2 phi2_b phi2e phi2e_b cmp vdd_clock vss clockgen
-vclock_supply vdd vdd_clock 0
-xcore inp inn outp outn vrefp vrefn vcm phi1 phi1_b phi2 phi2_b phi2e phi2e_b
-+ vss vss vdd vss vss vdd vdd vss mdac
-xladder vrefp vrefn tap_hi tap_lo vss ladder
-xcmp_high inp inn outp outn vss tap_hi tap_lo cmp cmp_high vdd vss comparator
-xcmp_low inp inn outp outn vss tap_lo tap_hi cmp cmp_low vdd vss comparator
-rinp vcm inp 50
-rinn vcm inn 50
-cinp inp vss 200f
-cinn inn vss 200f
-ccmp_high cmp_high vss 20f
-ccmp_low cmp_low vss 20f
-.ends clock_slice
 
 * supplies and references through 20 ohm with 100 pF at the pins
 vdd vdd 0 {vdd}
@@ -42,15 +25,43 @@ rclk_long clk_long_src clk_long 50
 cclk_short clk_short 0 50f
 cclk_long clk_long 0 50f
 
-xshort clk_short s_phi1 s_phi2 s_phi2e s_cmp vrefp vrefn vcm vdd 0 clock_slice
-xlong clk_long l_phi1 l_phi2 l_phi2e l_cmp vrefp vrefn vcm vdd 0 clock_slice
+* two clock generators, each loaded as in the converter: the mdac core, the ladder and
+* both comparators; bank a samples the ota output every cycle and bank b amplifies. The
+* cores sit at the top level, so that their inner nets keep one name on the schematic
+* and on the extracted netlist
+xclock_s clk_short s_phi1 s_phi1_b s_phi2 s_phi2_b s_phi2e s_phi2e_b s_cmp vdd_clock_s 0 clockgen
+vclock_supply_s vdd vdd_clock_s 0
+xcore_s s_inp s_inn s_outp s_outn vrefp vrefn vcm s_phi1 s_phi1_b s_phi2 s_phi2_b s_phi2e s_phi2e_b
++ 0 0 vdd 0 0 vdd vdd 0 mdac
+xladder_s vrefp vrefn s_tap_hi s_tap_lo 0 ladder
+xcmp_high_s s_inp s_inn s_outp s_outn 0 s_tap_hi s_tap_lo s_cmp s_cmp_high vdd 0 comparator
+xcmp_low_s s_inp s_inn s_outp s_outn 0 s_tap_lo s_tap_hi s_cmp s_cmp_low vdd 0 comparator
+rinp_s vcm s_inp 50
+rinn_s vcm s_inn 50
+cinp_s s_inp 0 200f
+cinn_s s_inn 0 200f
+ccmp_high_s s_cmp_high 0 20f
+ccmp_low_s s_cmp_low 0 20f
+xclock_l clk_long l_phi1 l_phi1_b l_phi2 l_phi2_b l_phi2e l_phi2e_b l_cmp vdd_clock_l 0 clockgen
+vclock_supply_l vdd vdd_clock_l 0
+xcore_l l_inp l_inn l_outp l_outn vrefp vrefn vcm l_phi1 l_phi1_b l_phi2 l_phi2_b l_phi2e l_phi2e_b
++ 0 0 vdd 0 0 vdd vdd 0 mdac
+xladder_l vrefp vrefn l_tap_hi l_tap_lo 0 ladder
+xcmp_high_l l_inp l_inn l_outp l_outn 0 l_tap_hi l_tap_lo l_cmp l_cmp_high vdd 0 comparator
+xcmp_low_l l_inp l_inn l_outp l_outn 0 l_tap_lo l_tap_hi l_cmp l_cmp_low vdd 0 comparator
+rinp_l vcm l_inp 50
+rinn_l vcm l_inn 50
+cinp_l l_inp 0 200f
+cinn_l l_inn 0 200f
+ccmp_high_l l_cmp_high 0 20f
+ccmp_low_l l_cmp_low 0 20f
 
 .control
 set num_threads=1
 save clk_short clk_long s_phi1 s_phi2 s_phi2e s_cmp l_phi1 l_phi2 l_phi2e l_cmp vdd
-save xshort.xcore.xbank_a.top_vcm_on xshort.xcore.xbank_a.top_vcm_on_b
-save xlong.xcore.xbank_a.top_vcm_on xlong.xcore.xbank_a.top_vcm_on_b
-save v.xshort.vclock_supply#branch v.xlong.vclock_supply#branch
+save xcore_s.xbank_a.top_vcm_on xcore_s.xbank_a.top_vcm_on_b
+save xcore_l.xbank_a.top_vcm_on xcore_l.xbank_a.top_vcm_on_b
+save i(vclock_supply_s) i(vclock_supply_l)
 tran 20p 400n
 
 meas tran supply find v(vdd) at=1n
@@ -74,13 +85,13 @@ meas tran l_gap21 trig v(l_phi2) val=$&half fall=1 td=$&t_long targ v(l_phi1) va
 meas tran l_lead trig v(l_cmp) val=$&half rise=1 td=$&t_long targ v(l_phi2) val=$&half fall=1 td=$&t_long
 
 * the sampling bank's top-plate switch is off once both of its gates are past half supply
-meas tran s_pfet_off trig v(xshort.xcore.xbank_a.top_vcm_on_b) val=$&half rise=1 td=$&t_short targ v(s_cmp) val=$&half rise=1 td=$&t_short
-meas tran s_nfet_off trig v(xshort.xcore.xbank_a.top_vcm_on) val=$&half fall=1 td=$&t_short targ v(s_cmp) val=$&half rise=1 td=$&t_short
-meas tran l_pfet_off trig v(xlong.xcore.xbank_a.top_vcm_on_b) val=$&half rise=1 td=$&t_long targ v(l_cmp) val=$&half rise=1 td=$&t_long
-meas tran l_nfet_off trig v(xlong.xcore.xbank_a.top_vcm_on) val=$&half fall=1 td=$&t_long targ v(l_cmp) val=$&half rise=1 td=$&t_long
+meas tran s_pfet_off trig v(xcore_s.xbank_a.top_vcm_on_b) val=$&half rise=1 td=$&t_short targ v(s_cmp) val=$&half rise=1 td=$&t_short
+meas tran s_nfet_off trig v(xcore_s.xbank_a.top_vcm_on) val=$&half fall=1 td=$&t_short targ v(s_cmp) val=$&half rise=1 td=$&t_short
+meas tran l_pfet_off trig v(xcore_l.xbank_a.top_vcm_on_b) val=$&half rise=1 td=$&t_long targ v(l_cmp) val=$&half rise=1 td=$&t_long
+meas tran l_nfet_off trig v(xcore_l.xbank_a.top_vcm_on) val=$&half fall=1 td=$&t_long targ v(l_cmp) val=$&half rise=1 td=$&t_long
 
 * supply power of the two clock generators over one period, halved
-let i_clock = v.xshort.vclock_supply#branch + v.xlong.vclock_supply#branch
+let i_clock = i(vclock_supply_s) + i(vclock_supply_l)
 meas tran i_avg avg i_clock from=186.667n to=353.333n
 
 define smaller(a, b) (a + b - abs(a - b)) / 2

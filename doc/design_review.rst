@@ -25,8 +25,9 @@ Findings of the first review
      - blocker
      - ``signoff/mdac.toml`` lists ``mdac`` alone with its layout, and
        ``signoff/dacyc.toml`` lists ``mdac`` in place of its leaves once it is drawn.
-     - Not built yet: the layout and ``signoff/mdac.toml`` stand in the pending list
-       under ``layout``.
+     - ``signoff/mdac.toml`` (DRC in Magic and KLayout, LVS, ``residue_gain`` and the
+       crossing row on the extracted netlist); ``signoff/dacyc.toml`` simulates the
+       extracted ``mdac`` in every bench that instantiates it.
    * - R2
      - In ``ota_loop`` and ``noise`` the summing nodes and the CMFB node reach only
        capacitors and open switches, so the operating point is undefined and a railed
@@ -243,15 +244,20 @@ Findings of the review of the corners, the drawn core and the model
        alone lose their cells.
      - major
      - Those benches instantiate ``mdac`` with static selects.
-     - Not built yet: the drawn core stands in the pending list under ``layout``.
+     - ``ota_loop``, ``startup``, ``switch_ron`` and ``ota_gain`` instantiate ``mdac``
+       and run on its extracted netlist: ``loop_stability``, ``cmfb_stability``,
+       ``startup``, ``switch_loop``, ``switch_dac``, ``switch_input`` and
+       ``ota_gain_swing``.
    * - R20
      - A fault patched into a drawn cell's schematic no longer reaches the simulated
        netlist.
      - major
      - The CMFB slip moves to a copy of the layout script, and the circuit faults to
        blocks that stay schematic.
-     - Not built yet: the pending list holds ``fault-layout``; the CMFB fault stays in
-       ``cells/ota.sch`` until the core is drawn.
+     - The fault ``cmfb_refresh_swapped_layout`` (the refresh switch's source stub on
+       the vcm track of the layout script) fails ``cmfb_stability``; the fault
+       ``phi1_late_delay_long`` (one delay device of the clock generator drawn 10 µm
+       long) fails ``amplify_window``.
    * - R21
      - The converter benches of both issues would take about 157 CPU minutes.
      - major

@@ -251,6 +251,21 @@ proc port_label {name layer x y {direction inout}} {
     port $name class $direction
 }
 
+# a label, not a port, on a placed part's inner net, with a patch of the same metal under
+# it in the core: an extraction that finds no match with the schematic still names the net
+# as the schematic's flattened name (instance_net), so a bench can read it
+proc probe_label {instance net} {
+    global instances cell_probes
+    lassign [dict get $instances $instance] cell x0 y0 orientation bbox
+    lassign $bbox left bottom right top
+    lassign [dict get $cell_probes $cell $net] layer x y
+    set x [expr {$x0 + $x - $left}]
+    set y [expr {$y0 + $y - $bottom}]
+    rect $layer [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+    box values [iu [expr {$x - 0.1}]] [iu [expr {$y - 0.1}]] [iu [expr {$x + 0.1}]] [iu [expr {$y + 0.1}]]
+    label ${instance}_$net FreeSans 0.2um 0 0 0 c $layer
+}
+
 proc magic_drc_count {} {
     select top cell
     drc on
@@ -651,6 +666,12 @@ proc draw_ota {} {
     spine vss 63.2 {p2g}
 
     foreach channel [dict keys $::channels] { tracks $channel }
+
+    # points on the spines of inner nets that the benches read; the core labels them
+    foreach {net x channel} {cmfb 0.4 n2g bias_cm -0.4 n2gl aux_p 33.2 n1gr aux_n -34.0 n1gl
+            aux_tail -0.8 n1s fold_p -12.7 n1s fold_n 12.7 n1s bias_n 30 n2g bias_p 34 p1g} {
+        dict set ::cell_probes ota $net [list m3 $x [track_y $channel $net]]
+    }
 
     # ports
     ota_port inp -1.6 [track_y n1sl inp] 0 input
@@ -1405,17 +1426,28 @@ proc draw_mdac {} {
         }
     }
 
-    # The ota sits above a channel of four m4 tracks: the outputs outside, the summing
-    # nodes between them, so no clock wire runs beside a summing node.
+    # The ota sits above a channel of m4 tracks: the outputs, a vss shield, then the
+    # summing nodes between two trim fingers. Any capacitance from an output to its own
+    # summing node (through Cf's side) adds to Cf and lowers the residue gain, and one to
+    # the other output subtracts from it (16 fF from adjacent tracks gave -3 %). The
+    # drawn core has about 3 fF of the first kind in the banks and their wiring, and its
+    # other parasitics take a further 0.3 to 0.5 % off the gain (see the design notes,
+    # Drawn core). The fingers, an outn track under sump and an outp track over sumn,
+    # each trim_length long, give back the cross-coupling that cancels it.
+    set trim_length 31.0
     set channel_y [expr {max($caps_top, $bank_y + $bank_height) + 1.6}]
-    set analog_tracks [dict create outp $channel_y sump [expr {$channel_y + 0.8}] \
-        sumn [expr {$channel_y + 1.6}] outn [expr {$channel_y + 2.4}]]
+    set analog_tracks [dict create outp $channel_y outn [expr {$channel_y + 0.8}] \
+        sump [expr {$channel_y + 3.6}] sumn [expr {$channel_y + 4.4}]]
+    set shield_y [expr {$channel_y + 1.9}]
+    set trim_n_y [expr {$channel_y + 2.8}]
+    set trim_p_y [expr {$channel_y + 5.2}]
     lassign [cell_bbox ota] left bottom right top
     set ota_width [expr {$right - $left}]
     set ota_height [expr {$top - $bottom}]
     set ota_x [expr {($caps_left + $caps_right - $ota_width) / 2}]
-    set ota_y [expr {$channel_y + 3.6}]
-    place ota xota $ota_x $ota_y
+    set ota_y [expr {$channel_y + 6.8}]
+    place ota xamp $ota_x $ota_y
+    foreach net [dict keys [dict get $::cell_probes ota]] { probe_label xamp $net }
 
     set spans [dict create]
     foreach bank {a b} {
@@ -1428,7 +1460,7 @@ proc draw_mdac {} {
         }
     }
     foreach {port net} {outp outp inn sump inp sumn outn outn} {
-        lassign [pin xota $port] layer x y
+        lassign [pin xamp $port] layer x y
         set track [dict get $analog_tracks $net]
         if {$layer eq "m2"} { via2 $x $y }
         rect m3 [expr {$x - 0.2}] [expr {$track - 0.19}] [expr {$x + 0.2}] [expr {$y + 0.19}]
@@ -1440,7 +1472,21 @@ proc draw_mdac {} {
         rect m4 [expr {[tcl::mathfunc::min {*}$xs] - 0.3}] [expr {$y - 0.22}] \
             [expr {[tcl::mathfunc::max {*}$xs] + 0.3}] [expr {$y + 0.22}]
     }
-    lassign [pin xbank_a outp] layer x y
+    set shield_right [expr {[tcl::mathfunc::max {*}[dict get $spans sumn]] + 2.0}]
+
+    # the trim fingers, centred under the ota's inputs, each tied to its output at its
+    # outer end by an m3 jog
+    set centre [expr {($caps_left + $caps_right) / 2}]
+    set trim_left [expr {$centre - $trim_length / 2}]
+    set trim_right [expr {$centre + $trim_length / 2}]
+    foreach {out y x_jog x0 x1} [list outn $trim_n_y [expr {$trim_right + 1.0}] $trim_left [expr {$trim_right + 1.3}] \
+                                   outp $trim_p_y [expr {$trim_left - 1.0}] [expr {$trim_left - 1.3}] $trim_right] {
+        set track [dict get $analog_tracks $out]
+        rect m4 $x0 [expr {$y - 0.22}] $x1 [expr {$y + 0.22}]
+        rect m3 [expr {$x_jog - 0.2}] [expr {$track - 0.19}] [expr {$x_jog + 0.2}] [expr {$y + 0.19}]
+        via3 $x_jog $y
+        via3 $x_jog $track
+    }
     port_label outp m4 [expr {[tcl::mathfunc::min {*}[dict get $spans outp]]}] [dict get $analog_tracks outp]
     port_label outn m4 [expr {[tcl::mathfunc::min {*}[dict get $spans outn]]}] [dict get $analog_tracks outn]
 
@@ -1468,12 +1514,18 @@ proc draw_mdac {} {
         dict lappend reach_b $net [pin_to_column xbank_b $port [dict get $column_b $net]]
     }
 
+    # the shield between outputs and summing nodes, tied to the vss column
+    set column [dict get $column_a vss]
+    rect m4 [expr {$column - 0.3}] [expr {$shield_y - 0.3}] $shield_right [expr {$shield_y + 0.3}]
+    via3 $column $shield_y
+    dict lappend reach_a vss $shield_y
+
     # ota rails straight to their columns, clocks and common mode from the upper bus
     foreach net {vdd vss} {
-        dict lappend reach_a $net [pin_to_column xota $net [dict get $column_a $net]]
+        dict lappend reach_a $net [pin_to_column xamp $net [dict get $column_a $net]]
     }
     foreach net $ota_top_nets {
-        lassign [pin xota $net] layer x y
+        lassign [pin xamp $net] layer x y
         set track [dict get $top_bus $net]
         if {$layer eq "m2"} { via2 $x $y }
         rect m3 [expr {$x - 0.2}] [expr {$y - 0.19}] [expr {$x + 0.2}] [expr {$track + 0.19}]
