@@ -391,6 +391,83 @@ and ss at 1.7 V and −40 °C with res and cap low. Every row was met (schematic
 
 The crossing ff, 1.7 V, 85 °C is the own row ``residue_gain_low_supply_hot`` in CI.
 
+Drawn core
+----------
+
+Estimated wire loads
+   The schematic leaves carried estimated wire loads (seven in the OTA, 22 in each
+   bank) until the core was drawn. They are gone from ``cells/ota.sch`` and
+   ``cells/mdac_bank.sch``; the wire loads now come from Magic's extraction of
+   ``layout/mdac.tcl``. The OTA schematic took the finger counts of its layout, and
+   its bias resistor, drawn 1.41 µm wide, was shortened to L = 25.85 µm to keep the
+   89.4 µA tail at tt (``startup``, schematic).
+
+Adjacent output and summing tracks
+   The first channel under the OTA ran outp, sump, sumn and outn side by side on m4.
+   About 16 fF from each output to its own summing node added to Cf, and the residue
+   gain read −3.3 % (``mdac_gain``, tt, extracted). The outputs and the summing nodes
+   now lie apart, with a vss track between them.
+
+Residue gain on the extracted core
+   With the channel mended the extracted core still read −0.77 % (bank A) and
+   −0.61 % (bank B) at tt, against −0.13 % on the schematic (``mdac_gain``, tt).
+   Diagnosis on copies of the extracted deck at tt: without any extracted capacitor
+   the core reads −0.132 %, so the devices are right; without the ten couplings from
+   the summing nodes and the banks' top plates to the outputs it reads −0.41 % and
+   −0.24 %. Those couplings are 1.59 fF from ota_inn to outp and 1.38 fF from
+   ota_inp to outn, of which 0.36 fF lie in each bank and the rest in the core's
+   wiring, and 0.67 fF from each bank's top plates to its own output. A 110 ns
+   window in place of 75 ns moved the figures by less than 0.02 % at tt and ff, and
+   by 0.11 to 0.14 % in bank A at ss, so the remainder is mostly static: many small
+   couplings of the bottom and top plates (removing groups of them moved each bank
+   by up to 0.17 %, not always in one direction).
+
+   Attempt 1, a vss shield track in the channel between the outputs and the summing
+   nodes: −0.77 % and −0.61 % at tt, no change, because the couplings that remain
+   are not in the channel.
+
+   Attempt 2, trim fingers: an outn track under sump and an outp track over sumn,
+   each 35 µm long, which add about 3.5 fF of coupling from each summing node to the
+   other output and so take from Cf what the parasitics add. The core then read
+   −0.27 % (bank A, ss) to +0.41 % (bank B, ff) (``mdac_gain`` on tt, ss, ff and the
+   crossing, mdac configuration, extracted). Bank B reads about 0.2 % above bank A
+   at every corner, ss reads about 0.2 % below tt and ff about 0.1 % above it, and
+   within a bank the codes spread by up to 0.2 %.
+
+   Attempt 3, fingers 31 µm long, to centre that spread: −0.331 % (bank A, DAC path,
+   ss) to +0.327 % (bank B, code 01, ff), +0.268 % at the crossing ff, 1.7 V, 85 °C,
+   and −0.150 % to +0.232 % at tt (same runs). The spread of 0.66 % is wider than the
+   ±0.2 % window, so no trim alone meets ``residue_gain``; it stays in the pending
+   list with these figures. The next steps are the asymmetry between the banks and
+   the settling at ss.
+
+Probes of inner nets under a layout fault
+   Where the drawn core does not match its schematic, as under a planted layout
+   fault, the extracted netlist keeps only the names of labels, and the benches'
+   probes of the OTA's inner nets (cmfb, the bias and auxiliary nodes) found no
+   vector. The layout script labels those nets in the core with the schematic's
+   flattened names (``xamp_cmfb`` and so on), and the OTA instance is ``xamp`` as in
+   the schematic.
+
+Inner nets of a core inside a bench subcircuit
+   ``clock_edges`` placed each loaded clock generator and its core in a bench
+   subcircuit, and the probes of the top-plate switch gates
+   (``xshort.xcore.xbank_a.top_vcm_on``) found no vector on the extracted core. The
+   two cores now sit at the deck's top level.
+
+Simulation time of the extracted core
+   Signoff's extraction has 804 transistors (every finger a device) and about 3,000
+   capacitors, and ``mdac_gain`` at tt took 382 s of CPU time against about 150 s on
+   the schematic; ``adc_typ`` at tt took 1370 s, 78 s a conversion. Merging the
+   fingers into devices of nf fingers took it to 280 s, and taking the 1,100
+   couplings under 0.1 fF (0.8 % of the capacitance) to ground on both of their nets
+   to 256 s, with the figures within 0.006 % (bank A code 01 at 400 mV +0.068 %
+   against +0.072 %, bank B +0.3075 % against +0.3087 %, trim fingers 35 µm). Taking
+   every coupling to ground gave 194 s but moved bank A by 0.09 %, so it was not
+   kept. ``make extracted`` writes that view (``scripts/reduce_extracted.tcl``) for
+   the converter configuration; the mdac configuration judges Magic's extraction as
+   it is.
+
 Benches
 -------
 

@@ -9,7 +9,9 @@ straight from a resistor ladder, so no threshold is sampled and no clock phase i
 on it. Each of the nine steps resolves a 1.5-bit code, and the logic adds the codes with
 one bit of overlap. The OTA stores its own offset on an auxiliary input pair in the
 clear cycles of every conversion and holds it through the nine steps. The circuit is
-transistor level on the sky130A kit; the control logic is SystemVerilog.
+transistor level on the sky130A kit, and the core (the OTA with its CMFB and bias, and
+both banks around one common-centroid capacitor array) is drawn in Magic and signed off
+on its extraction; the control logic is SystemVerilog.
 
 ```
             inp/inn ──┬───────────────────────────┐
@@ -29,63 +31,78 @@ transistor level on the sky130A kit; the control logic is SystemVerilog.
 
 ## Results
 
-Every figure is from the schematic netlists (junction areas and estimated wire loads,
-no layout yet). The limits are the specification's; rows marked open stand in
-`signoff/pending` with their reason.
+The limits are the specification's. "Extracted" means the bench simulated the drawn
+`mdac` (OTA, CMFB, bias and both banks) from its Magic extraction, with the clock
+generator, ladder and comparators on their schematics; "schematic" means the bench
+simulates no drawn cell. Rows marked open stand in `signoff/pending` with their reason.
+Each figure is the worst over the corners that the row names, from one `make check` in a
+fresh clone (`signoff run` on `signoff/dacyc.toml` and `signoff/mdac.toml`).
 
-| Row | Limit | Figure | Run (schematic netlists) | Status |
-|---|---|---|---|---|
-| dc_codes | at most 4 LSB | 1 LSB | adc_dc, tt, ss and ff | met |
-| typical_codes | at most 4 LSB | 1 LSB | adc_typ, tt | met |
-| redundancy | at most 3 LSB | 0 LSB | redundancy, tt and ss | met |
-| power | at most 1.7 mW | 0.399 mW | adc_typ, tt | met |
-| residue_gain | within ±0.2 % | −0.167 % (−0.122 % to −0.167 %) | mdac_gain, both banks, worst ss | met |
-| threshold_high | within ±80 mV, 3σ | −31.9 to +36.7 mV | comp_threshold, 30 samples, tt | met |
-| threshold_low | within ±80 mV, 3σ | −31.2 to +28.2 mV | comp_threshold, 30 samples, tt | met |
-| noise | at most 250 µV | 228.7 µV (207.3 µV at 27 °C) | noise, tt at 85 °C | met |
-| loop_stability | at least 60° | 72.3° | ota_loop, amplify, reset and storage networks, worst ff | met |
-| cmfb_stability | at least 45° | 83.0° | ota_loop, worst ss | met |
-| startup | at most 20 mV | 10.9 mV | startup, worst ff | met |
-| logic_failures | 0 | 0 | logic (Icarus) | met |
-| logic_compared | at least 1000 | 1222 | logic (Icarus) | met |
-| logic_reset | 0 | 0 | logic (Icarus) | met |
-| model_sndr | at least 54 dB |  | model not built | open |
-| model_agreement | at most 2 LSB |  | model not built | open |
-| model_inl (stretch) | at most 1 LSB |  | model not built | not measured |
-| model_sfdr (stretch) | at least 66 dB |  | model not built | not measured |
-| flow_setup_slack, flow_hold_slack, flow_violations | 0 or better |  | flow not built | open |
+| Row | Limit | Figure | Run | Netlist | Status |
+|---|---|---|---|---|---|
+| dc_codes | at most 4 LSB | 1 LSB | adc_dc, tt, ss and ff | extracted | met |
+| typical_codes | at most 4 LSB | 1 LSB | adc_typ, tt | extracted | met |
+| redundancy | at most 3 LSB | 1 LSB | redundancy, tt and ss | extracted | met |
+| power | at most 1.7 mW | 0.440 mW | adc_typ, tt | extracted | met |
+| residue_gain | within ±0.2 % | −0.331 % to +0.327 % | mdac_gain, both banks, tt, ss and ff (mdac configuration) | extracted | open |
+| threshold_high | within ±80 mV, 3σ | −31.9 to +36.7 mV | comp_threshold, 30 samples, tt | schematic | met |
+| threshold_low | within ±80 mV, 3σ | −31.2 to +28.2 mV | comp_threshold, 30 samples, tt | schematic | met |
+| noise | at most 250 µV | 213.6 µV | noise, tt at 27 and 85 °C | extracted | met |
+| loop_stability | at least 60° | 79.6° | ota_loop, amplify, reset and storage networks, tt, ss and ff | extracted | met |
+| cmfb_stability | at least 45° | 87.0° | ota_loop, tt, ss and ff | extracted | met |
+| startup | at most 20 mV | 7.1 mV | startup, tt, ss and ff | extracted | met |
+| logic_failures | 0 | 0 | logic (Icarus) | none | met |
+| logic_compared | at least 1000 | 1222 | logic (Icarus) | none | met |
+| logic_reset | 0 | 0 | logic (Icarus) | none | met |
+| model_sndr | at least 54 dB |  | model not built | | open |
+| model_agreement | at most 2 LSB |  | model not built | | open |
+| model_inl (stretch) | at most 1 LSB |  | model not built | | not measured |
+| model_sfdr (stretch) | at least 66 dB |  | model not built | | not measured |
+| flow_setup_slack, flow_hold_slack, flow_violations | 0 or better |  | flow not built | | open |
 
-The project's own rows, which hold the plan's budgets, are met in the same run:
+The drawn core itself (`signoff/mdac.toml`): zero errors in Magic's and KLayout's DRC,
+an LVS match with its schematic, 91,186 µm².
 
-| Own row | Limit | Figure | Run (schematic netlists) |
-|---|---|---|---|
-| residue_gain_low_supply_hot | within ±0.2 % | −0.197 % | mdac_gain, ff at 1.7 V, vcm 0.85 V |
-| mdac_offset | within ±1 LSB, 3σ | −0.70 to +0.76 LSB | offset, 30 samples, tt |
-| ota_gain_swing | at least 67 dB | 68.0 dB | ota_gain, ff |
-| threshold errors without mismatch, both paths | within ±20 mV | −4.25 to +4.25 mV | comp_threshold, worst ss |
-| decision_time | at most 2.0 ns | 1.52 ns | comp_threshold, ss |
-| ladder_tap_settling | at most 1 mV | 0.78 mV | comp_threshold, worst ff |
-| cmp_after_freeze | at least 0 ns | 0.64 ns | clock_edges, at the top-plate switch gates in the mdac, worst ff |
-| amplify_window | at least 75 ns | 79.2 ns | clock_edges, 47 % and 53 % clk, worst ff |
-| switch_loop, switch_dac, switch_input | at most 1, 1 and 2 kΩ | 873, 873 and 1581 Ω | switch_ron, ss |
+The project's own rows, which hold the plan's budgets:
 
-The figures come from one `make check` in a fresh clone (`signoff run signoff/dacyc.toml`,
-corners tt, ss and ff as the rows require), which took 17 minutes 46 seconds on 8 cores
-(137 minutes of CPU time). One conversion takes 36.7 s of CPU time (adc_typ at tt, 641.8 s
-for 35 µs of transient on an idle machine), against the plan's 30 s. Outside CI,
-`make mismatch` (30 samples of adc_dc at tt) and `make crossings` (each block's shortest
-bench at the four crossings of the ranges) are recorded in the design notes, under
-Mismatch and Crossings.
+| Own row | Limit | Figure | Run | Netlist | Status |
+|---|---|---|---|---|---|
+| residue_gain_low_supply_hot | within ±0.2 % | +0.268 % | mdac_gain, ff at 1.7 V, vcm 0.85 V (mdac configuration) | extracted | open |
+| mdac_offset | within ±1 LSB, 3σ | −0.98 to +1.03 LSB | offset, 30 samples, tt | extracted | open |
+| ota_gain_swing | at least 67 dB | 67.6 dB | ota_gain, ff | extracted | met |
+| threshold errors without mismatch, both paths | within ±20 mV | −4.25 to +4.25 mV | comp_threshold, ss and ff | schematic | met |
+| decision_time | at most 2.0 ns | 1.52 ns | comp_threshold, ss | schematic | met |
+| ladder_tap_settling | at most 1 mV | 0.78 mV | comp_threshold, ff | schematic | met |
+| cmp_after_freeze | at least 0 ns | 0.54 ns | clock_edges, at the top-plate switch gates in the mdac, tt, ss and ff | extracted | met |
+| amplify_window | at least 75 ns | 78.6 ns | clock_edges, 47 % and 53 % clk, tt, ss and ff | extracted | met |
+| clock_window | at least 75 ns | 78.7 ns | clock_window, 53 % clk, first cycle, tt | extracted | met |
+| switch_loop, switch_dac, switch_input | at most 1, 1 and 2 kΩ | 858, 858 and 1555 Ω | switch_ron, ss | extracted | met |
+
+That `make check` took 41 minutes 14 seconds on 8 cores (313 minutes of CPU time),
+against the 30 minutes allowed; the overrun stands in `signoff/pending` under `ci-time`.
+One conversion takes 78 s of CPU time on the extracted core as signoff extracts it
+(adc_typ at tt, 1370 s for 35 µs of transient) and 36.7 s on the schematic, against the
+plan's 30 s. The converter benches simulate the view that `make extracted` writes,
+which merges the extracted fingers and takes couplings under 0.1 fF to ground; it cut
+`mdac_gain` at tt from 382 s to 256 s of CPU time and moved its figures by at most
+0.006 %. Outside CI, `make mismatch` (30 samples of adc_dc at tt) and `make crossings`
+(each block's shortest bench at the four crossings of the ranges) are recorded in the
+design notes, under Mismatch and Crossings, from the schematic before the core was drawn.
+
+![The drawn mdac: the OTA above its channel, the capacitor array between the two banks](doc/mdac_layout.png)
 
 ## Building and checking
 
 The project needs these tools on the path: `signoff` (the sign-off command, which judges
-every row), xschem, ngspice 45 with `vlnggen` and Verilator, Icarus Verilog, tclsh and
-GNU make, and the sky130A kit under `$PDK_ROOT` (default `/opt/pdk`).
+every row and runs Magic, Netgen and KLayout for the drawn core), xschem, ngspice 45 with
+`vlnggen` and Verilator, Icarus Verilog, Magic, tclsh and GNU make, and the sky130A kit
+under `$PDK_ROOT` (default `/opt/pdk`). `make layout-png` needs KLayout's Python module
+in `$PYTHON_EXE`.
 
 ```
-make          # netlists, logic, and the typical conversion (adc_typ at tt)
-make check    # the above, the own tests, signoff run on each configuration, the pending list
+make          # netlists, logic, the drawn core, its simulation view, and the typical conversion (adc_typ at tt)
+make check    # the above, the own tests, signoff run on both configurations at once, the pending list
+make layout-png # doc/mdac_layout.png from the drawn core (committed, made again by hand)
 make mismatch # outside CI: 30 mismatch samples of adc_dc at tt and their table of errors
 make crossings # outside CI: the shortest benches at the crossings of the ranges
 ```
@@ -105,9 +122,10 @@ self-checking logic bench runs in Icarus.
 |---|---|
 | `cells/` | xschem leaf schematics: ota, mdac_bank, comparator, ladder, clockgen |
 | `spice/` | the levels above the leaves: mdac (two banks and the OTA) and dacyc |
+| `layout/` | `mdac.tcl`, the Magic script that draws the core from the kit's device generators |
 | `logic/` | the control logic, its Verilator wrapper and its self-checking bench |
 | `benches/` | ngspice decks of every row |
-| `scripts/` | code-error and mismatch measurements in Tcl |
-| `signoff/` | the configuration, the locked limits and the pending list; `signoff/extra/` holds the configurations of `make mismatch` and `make crossings` |
+| `scripts/` | code-error and mismatch measurements in Tcl, the reduction of the extracted core, the layout picture |
+| `signoff/` | the configurations of the converter (`dacyc.toml`) and the drawn core (`mdac.toml`), the locked limits and the pending list; `signoff/extra/` holds the configurations of `make mismatch` and `make crossings` |
 | `tests/` | own tests of the measurements, test inputs in `tests/cases/`, planted faults in `tests/faults/` |
 | `doc/` | design review and design notes |
