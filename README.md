@@ -80,6 +80,9 @@ The project's own rows, which hold the plan's budgets:
 
 That `make check` took 41 minutes 14 seconds on 8 cores (313 minutes of CPU time),
 against the 30 minutes allowed; the overrun stands in `signoff/pending` under `ci-time`.
+A second fresh-clone run took 41 minutes 6 seconds and stopped adc_typ at signoff's
+30-minute time-out, which the configuration now raises to 60 minutes for that bench; no
+full run has been made since that change.
 One conversion takes 78 s of CPU time on the extracted core as signoff extracts it
 (adc_typ at tt, 1370 s for 35 µs of transient) and 36.7 s on the schematic, against the
 plan's 30 s. The converter benches simulate the view that `make extracted` writes,
