@@ -256,11 +256,9 @@ proc port_label {name layer x y {direction inout}} {
 # as the schematic's flattened name (instance_net), so a bench can read it
 proc probe_label {instance net} {
     global instances cell_probes
-    lassign [dict get $instances $instance] cell x0 y0 orientation bbox
-    lassign $bbox left bottom right top
+    set cell [lindex [dict get $instances $instance] 0]
     lassign [dict get $cell_probes $cell $net] layer x y
-    set x [expr {$x0 + $x - $left}]
-    set y [expr {$y0 + $y - $bottom}]
+    lassign [to_core $instance $x $y] x y
     rect $layer [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
     box values [iu [expr {$x - 0.1}]] [iu [expr {$y - 0.1}]] [iu [expr {$x + 0.1}]] [iu [expr {$y + 0.1}]]
     label ${instance}_$net FreeSans 0.2um 0 0 0 c $layer
@@ -1361,16 +1359,23 @@ proc place {cell name x y {orientation ""}} {
     dict set instances $name [list $cell $x $y $orientation [cell_bbox $cell]]
 }
 
+# a point x y of a placed part in the core's coordinates, mirrored with the part
+proc to_core {name x y} {
+    global instances
+    lassign [dict get $instances $name] cell x0 y0 orientation bbox
+    lassign $bbox left bottom right top
+    if {$orientation eq "h"} {
+        return [list [expr {$x0 + $right - $x}] [expr {$y0 + $y - $bottom}]]
+    }
+    return [list [expr {$x0 + $x - $left}] [expr {$y0 + $y - $bottom}]]
+}
+
 # a port of a placed part in the core's coordinates: layer x y
 proc pin {name port} {
     global instances cell_ports
-    lassign [dict get $instances $name] cell x0 y0 orientation bbox
-    lassign $bbox left bottom right top
+    set cell [lindex [dict get $instances $name] 0]
     lassign [dict get $cell_ports $cell $port] layer x y
-    if {$orientation eq "h"} {
-        return [list $layer [expr {$x0 + $right - $x}] [expr {$y0 + $y - $bottom}]]
-    }
-    return [list $layer [expr {$x0 + $x - $left}] [expr {$y0 + $y - $bottom}]]
+    return [list $layer {*}[to_core $name $x $y]]
 }
 
 # a port of a placed part carried to x on m2 at its own height, then up or down to y
