@@ -1,5 +1,7 @@
 ota_loop: dm and cm loop gain of the mdac's ota in the amplify, reset and storage networks
 .include ../spice/mdac.spice
+* the sparse solver: with KLU the first time steps of the transient fail on the extracted core
+.options sparse
 
 * supplies, common mode and references
 vsupply vdd 0 {vdd}
@@ -148,184 +150,191 @@ set rst_cmfb = "$&rst_cmfb"
 let amp_cm_tran_error = abs(amp_cm - vcm_v)
 echo "settled output common-mode error in the transient: $&amp_cm_tran_error V"
 
-* hold paths for the ac runs; the aux gates sit on their storage capacitors in the
-* amplify network, so their hold is weak
-alter rholdp = 1
-alter rholdn = 1
-alter rholdc = 1
-alter rholdap = 1e7
-alter rholdan = 1e7
+* an output common mode that the transient left more than 20 mV from vcm gives no figure,
+* and the held analyses are not run
+if amp_cm_tran_error < 0.02
 
-* amplify network: phi2 and phi2e high, phi1 low, code 01; bank A amplifies through its
-* closed switches and bank B samples the outputs
-alter @vclear[pulse] = [ 0 0 0 1n 1n 1u 2u ]
-alter @vtrack_a[pulse] = [ 0 0 0 1n 1n 1u 2u ]
-alter @vselect_a[pulse] = [ $vdd_v $vdd_v 0 1n 1n 1u 2u ]
-alter @vselect_b[pulse] = [ 0 0 0 1n 1n 1u 2u ]
-alter @vphi1[pulse] = [ 0 0 0 1n 1n 1u 2u ]
-alter @vphi1b[pulse] = [ $vdd_v $vdd_v 0 1n 1n 1u 2u ]
-alter @vphi2[pulse] = [ $vdd_v $vdd_v 0 1n 1n 1u 2u ]
-alter @vphi2b[pulse] = [ 0 0 0 1n 1n 1u 2u ]
-alter @vphi2e[pulse] = [ $vdd_v $vdd_v 0 1n 1n 1u 2u ]
-alter @vphi2eb[pulse] = [ 0 0 0 1n 1n 1u 2u ]
-alter vholdp dc = $amp_inp
-alter vholdn dc = $amp_inn
-alter vholdc dc = $amp_cmfb
-alter vcm_target dc = $amp_cm
-alter vdm_target dc = $amp_dm
-alter vholdap dc = $amp_auxp
-alter vholdan dc = $amp_auxn
-op
-let cm_error = abs((v(outp) + v(outn)) / 2 - $vcm_v)
-set amp_cm_error = "$&cm_error"
-ac dec 20 1k 10g
-let zdm_closed = v(xdut.ota_inp) - v(xdut.ota_inn)
-let zcm_closed = v(xdut.xamp.cmfb)
-set closed = $curplot
-alter cshortp = 1
-alter cshortn = 1
-ac dec 20 1k 10g
-let tdm = (v(xdut.ota_inp) - v(xdut.ota_inn)) / {$closed}.zdm_closed - 1
-let tcm = v(xdut.xamp.cmfb) / {$closed}.zcm_closed - 1
-set amp_plot = $curplot
-alter cshortp = 1e-18
-alter cshortn = 1e-18
+  * hold paths for the ac runs; the aux gates sit on their storage capacitors in the
+  * amplify network, so their hold is weak
+  alter rholdp = 1
+  alter rholdn = 1
+  alter rholdc = 1
+  alter rholdap = 1e7
+  alter rholdan = 1e7
 
-* reset network: phi1 high, phi2 and phi2e low, so every bank switch is open and the
-* ota sees only their junctions; reset switches closed, cmfb refreshing
-alter @vphi1[pulse] = [ $vdd_v $vdd_v 0 1n 1n 1u 2u ]
-alter @vphi1b[pulse] = [ 0 0 0 1n 1n 1u 2u ]
-alter @vphi2[pulse] = [ 0 0 0 1n 1n 1u 2u ]
-alter @vphi2b[pulse] = [ $vdd_v $vdd_v 0 1n 1n 1u 2u ]
-alter @vphi2e[pulse] = [ 0 0 0 1n 1n 1u 2u ]
-alter @vphi2eb[pulse] = [ $vdd_v $vdd_v 0 1n 1n 1u 2u ]
-alter rholdp = 1e15
-alter rholdn = 1e15
-alter vholdc dc = $rst_cmfb
-alter vcm_target dc = $rst_cm
-op
-let cm_error = abs((v(outp) + v(outn)) / 2 - $vcm_v)
-set rst_cm_error = "$&cm_error"
-ac dec 20 1k 10g
-let zdm_closed = v(xdut.ota_inp) - v(xdut.ota_inn)
-let zcm_closed = v(xdut.xamp.cmfb)
-set closed = $curplot
-alter cshortp = 1
-alter cshortn = 1
-ac dec 20 1k 10g
-let tdm = (v(xdut.ota_inp) - v(xdut.ota_inn)) / {$closed}.zdm_closed - 1
-let tcm = v(xdut.xamp.cmfb) / {$closed}.zcm_closed - 1
-set rst_plot = $curplot
-alter cshortp = 1e-18
-alter cshortn = 1e-18
+  * amplify network: phi2 and phi2e high, phi1 low, code 01; bank A amplifies through its
+  * closed switches and bank B samples the outputs
+  alter @vclear[pulse] = [ 0 0 0 1n 1n 1u 2u ]
+  alter @vtrack_a[pulse] = [ 0 0 0 1n 1n 1u 2u ]
+  alter @vselect_a[pulse] = [ $vdd_v $vdd_v 0 1n 1n 1u 2u ]
+  alter @vselect_b[pulse] = [ 0 0 0 1n 1n 1u 2u ]
+  alter @vphi1[pulse] = [ 0 0 0 1n 1n 1u 2u ]
+  alter @vphi1b[pulse] = [ $vdd_v $vdd_v 0 1n 1n 1u 2u ]
+  alter @vphi2[pulse] = [ $vdd_v $vdd_v 0 1n 1n 1u 2u ]
+  alter @vphi2b[pulse] = [ 0 0 0 1n 1n 1u 2u ]
+  alter @vphi2e[pulse] = [ $vdd_v $vdd_v 0 1n 1n 1u 2u ]
+  alter @vphi2eb[pulse] = [ 0 0 0 1n 1n 1u 2u ]
+  alter vholdp dc = $amp_inp
+  alter vholdn dc = $amp_inn
+  alter vholdc dc = $amp_cmfb
+  alter vcm_target dc = $amp_cm
+  alter vdm_target dc = $amp_dm
+  alter vholdap dc = $amp_auxp
+  alter vholdan dc = $amp_auxn
+  op
+  let cm_error = abs((v(outp) + v(outn)) / 2 - $vcm_v)
+  set amp_cm_error = "$&cm_error"
+  ac dec 20 1k 10g
+  let zdm_closed = v(xdut.ota_inp) - v(xdut.ota_inn)
+  let zcm_closed = v(xdut.xamp.cmfb)
+  set closed = $curplot
+  alter cshortp = 1
+  alter cshortn = 1
+  ac dec 20 1k 10g
+  let tdm = (v(xdut.ota_inp) - v(xdut.ota_inn)) / {$closed}.zdm_closed - 1
+  let tcm = v(xdut.xamp.cmfb) / {$closed}.zcm_closed - 1
+  set amp_plot = $curplot
+  alter cshortp = 1e-18
+  alter cshortn = 1e-18
 
-* storage network, as in cycle 1 of a conversion: phi2, phi2e, clear and track_a high,
-* no bank on the ota, the ota inputs on their clamps and the aux gates on the outputs
-alter @vphi1[pulse] = [ 0 0 0 1n 1n 1u 2u ]
-alter @vphi1b[pulse] = [ $vdd_v $vdd_v 0 1n 1n 1u 2u ]
-alter @vphi2[pulse] = [ $vdd_v $vdd_v 0 1n 1n 1u 2u ]
-alter @vphi2b[pulse] = [ 0 0 0 1n 1n 1u 2u ]
-alter @vphi2e[pulse] = [ $vdd_v $vdd_v 0 1n 1n 1u 2u ]
-alter @vphi2eb[pulse] = [ 0 0 0 1n 1n 1u 2u ]
-alter @vselect_a[pulse] = [ 0 0 0 1n 1n 1u 2u ]
-alter @vtrack_a[pulse] = [ $vdd_v $vdd_v 0 1n 1n 1u 2u ]
-alter @vclear[pulse] = [ $vdd_v $vdd_v 0 1n 1n 1u 2u ]
-alter rholdap = 1e15
-alter rholdan = 1e15
-alter @iinjp[acmag] = 0
-alter @iinjn[acmag] = 0
-alter @iauxp[acmag] = 0.5
-alter @iauxn[acmag] = -0.5
-alter vholdc dc = $amp_cmfb
-alter vcm_target dc = $amp_cm
-op
-let cm_error = abs((v(outp) + v(outn)) / 2 - $vcm_v)
-set store_cm_error = "$&cm_error"
+  * reset network: phi1 high, phi2 and phi2e low, so every bank switch is open and the
+  * ota sees only their junctions; reset switches closed, cmfb refreshing
+  alter @vphi1[pulse] = [ $vdd_v $vdd_v 0 1n 1n 1u 2u ]
+  alter @vphi1b[pulse] = [ 0 0 0 1n 1n 1u 2u ]
+  alter @vphi2[pulse] = [ 0 0 0 1n 1n 1u 2u ]
+  alter @vphi2b[pulse] = [ $vdd_v $vdd_v 0 1n 1n 1u 2u ]
+  alter @vphi2e[pulse] = [ 0 0 0 1n 1n 1u 2u ]
+  alter @vphi2eb[pulse] = [ $vdd_v $vdd_v 0 1n 1n 1u 2u ]
+  alter rholdp = 1e15
+  alter rholdn = 1e15
+  alter vholdc dc = $rst_cmfb
+  alter vcm_target dc = $rst_cm
+  op
+  let cm_error = abs((v(outp) + v(outn)) / 2 - $vcm_v)
+  set rst_cm_error = "$&cm_error"
+  ac dec 20 1k 10g
+  let zdm_closed = v(xdut.ota_inp) - v(xdut.ota_inn)
+  let zcm_closed = v(xdut.xamp.cmfb)
+  set closed = $curplot
+  alter cshortp = 1
+  alter cshortn = 1
+  ac dec 20 1k 10g
+  let tdm = (v(xdut.ota_inp) - v(xdut.ota_inn)) / {$closed}.zdm_closed - 1
+  let tcm = v(xdut.xamp.cmfb) / {$closed}.zcm_closed - 1
+  set rst_plot = $curplot
+  alter cshortp = 1e-18
+  alter cshortn = 1e-18
 
-* gm of each aux device at 1 kHz: its drain current into an ac-shorted fold node over
-* its vgs, with the outputs shorted so that no other path reaches the fold nodes
-alter cfoldp = 1
-alter cfoldn = 1
-alter cshortp = 1
-alter cshortn = 1
-alter @iinjc[acmag] = 0
-ac lin 1 1k 1k
-let gm_auxp = -real(i(vfoldn)) / real(v(xdut.xamp.aux_p) - v(xdut.xamp.aux_tail))
-let gm_auxn = -real(i(vfoldp)) / real(v(xdut.xamp.aux_n) - v(xdut.xamp.aux_tail))
-set gm_auxp = "$&gm_auxp"
-set gm_auxn = "$&gm_auxn"
-echo "aux pair gm: $gm_auxp, $gm_auxn S"
-alter cfoldp = 1e-18
-alter cfoldn = 1e-18
-alter cshortp = 1e-18
-alter cshortn = 1e-18
-alter @iinjc[acmag] = 1
+  * storage network, as in cycle 1 of a conversion: phi2, phi2e, clear and track_a high,
+  * no bank on the ota, the ota inputs on their clamps and the aux gates on the outputs
+  alter @vphi1[pulse] = [ 0 0 0 1n 1n 1u 2u ]
+  alter @vphi1b[pulse] = [ $vdd_v $vdd_v 0 1n 1n 1u 2u ]
+  alter @vphi2[pulse] = [ $vdd_v $vdd_v 0 1n 1n 1u 2u ]
+  alter @vphi2b[pulse] = [ 0 0 0 1n 1n 1u 2u ]
+  alter @vphi2e[pulse] = [ $vdd_v $vdd_v 0 1n 1n 1u 2u ]
+  alter @vphi2eb[pulse] = [ 0 0 0 1n 1n 1u 2u ]
+  alter @vselect_a[pulse] = [ 0 0 0 1n 1n 1u 2u ]
+  alter @vtrack_a[pulse] = [ $vdd_v $vdd_v 0 1n 1n 1u 2u ]
+  alter @vclear[pulse] = [ $vdd_v $vdd_v 0 1n 1n 1u 2u ]
+  alter rholdap = 1e15
+  alter rholdan = 1e15
+  alter @iinjp[acmag] = 0
+  alter @iinjn[acmag] = 0
+  alter @iauxp[acmag] = 0.5
+  alter @iauxn[acmag] = -0.5
+  alter vholdc dc = $amp_cmfb
+  alter vcm_target dc = $amp_cm
+  op
+  let cm_error = abs((v(outp) + v(outn)) / 2 - $vcm_v)
+  set store_cm_error = "$&cm_error"
 
-ac dec 20 1k 10g
-let zdm_closed = v(xdut.xamp.aux_p) - v(xdut.xamp.aux_n)
-let zcm_closed = v(xdut.xamp.cmfb)
-set closed = $curplot
-alter @gkillp[gain] = $gm_auxp
-alter @gkilln[gain] = $gm_auxn
-ac dec 20 1k 10g
-let zdm_dead = v(xdut.xamp.aux_p) - v(xdut.xamp.aux_n)
-set dead = $curplot
-alter @gkillp[gain] = 0
-alter @gkilln[gain] = 0
-alter cshortp = 1
-alter cshortn = 1
-ac dec 20 1k 10g
-let tdm = {$dead}.zdm_dead / {$closed}.zdm_closed - 1
-let tcm = v(xdut.xamp.cmfb) / {$closed}.zcm_closed - 1
-set store_plot = $curplot
+  * gm of each aux device at 1 kHz: its drain current into an ac-shorted fold node over
+  * its vgs, with the outputs shorted so that no other path reaches the fold nodes
+  alter cfoldp = 1
+  alter cfoldn = 1
+  alter cshortp = 1
+  alter cshortn = 1
+  alter @iinjc[acmag] = 0
+  ac lin 1 1k 1k
+  let gm_auxp = -real(i(vfoldn)) / real(v(xdut.xamp.aux_p) - v(xdut.xamp.aux_tail))
+  let gm_auxn = -real(i(vfoldp)) / real(v(xdut.xamp.aux_n) - v(xdut.xamp.aux_tail))
+  set gm_auxp = "$&gm_auxp"
+  set gm_auxn = "$&gm_auxn"
+  echo "aux pair gm: $gm_auxp, $gm_auxn S"
+  alter cfoldp = 1e-18
+  alter cfoldn = 1e-18
+  alter cshortp = 1e-18
+  alter cshortn = 1e-18
+  alter @iinjc[acmag] = 1
 
-* margins at the last unity crossing, because the holds pull T down again below about 10 kHz
-* a loop with no unity crossing in one network takes the other network's figure (999 marks it)
-* phase margin from a phase in (-180, 180] degrees
-define margin(ph) 180 + ph - 360*(ph gt 0)
-set dm_margin = 999
-set cm_margin = 999
-foreach net $amp_plot $rst_plot $store_plot
-  setplot $net
-  let tdm_mag = mag(tdm)
-  let tcm_mag = mag(tcm)
-  let tdm_ph = 180 / pi * ph(tdm)
-  let tcm_ph = 180 / pi * ph(tcm)
-  if vecmax(tdm_mag) > 1
-    meas ac dm_f when tdm_mag=1 fall=last
-    meas ac dm_ph find tdm_ph at=$&dm_f
-    let pm = margin(dm_ph)
-    if pm < $dm_margin
-      set dm_margin = "$&pm"
-    end
-  else
-    echo "$net: no dm unity crossing"
-  end
-  if vecmax(tcm_mag) > 1
-    meas ac cm_f when tcm_mag=1 fall=last
-    meas ac cm_ph find tcm_ph at=$&cm_f
-    let pm = margin(cm_ph)
-    if pm < $cm_margin
-      set cm_margin = "$&pm"
-    end
-  else
-    echo "$net: no cm unity crossing"
-  end
-end
-echo "held output common-mode error: amplify $amp_cm_error V, reset $rst_cm_error V, storage $store_cm_error V"
+  ac dec 20 1k 10g
+  let zdm_closed = v(xdut.xamp.aux_p) - v(xdut.xamp.aux_n)
+  let zcm_closed = v(xdut.xamp.cmfb)
+  set closed = $curplot
+  alter @gkillp[gain] = $gm_auxp
+  alter @gkilln[gain] = $gm_auxn
+  ac dec 20 1k 10g
+  let zdm_dead = v(xdut.xamp.aux_p) - v(xdut.xamp.aux_n)
+  set dead = $curplot
+  alter @gkillp[gain] = 0
+  alter @gkilln[gain] = 0
+  alter cshortp = 1
+  alter cshortn = 1
+  ac dec 20 1k 10g
+  let tdm = {$dead}.zdm_dead / {$closed}.zdm_closed - 1
+  let tcm = v(xdut.xamp.cmfb) / {$closed}.zcm_closed - 1
+  set store_plot = $curplot
 
-* no figure unless every held operating point sits within 20 mV of vcm
-if $amp_cm_error < 0.02
-  if $rst_cm_error < 0.02
-    if $store_cm_error < 0.02
-      if $dm_margin < 900
-        echo "dm_phase_margin_deg = $dm_margin"
+  * margins at the last unity crossing, because the holds pull T down again below about 10 kHz
+  * a loop with no unity crossing in one network takes the other network's figure (999 marks it)
+  * phase margin from a phase in (-180, 180] degrees
+  define margin(ph) 180 + ph - 360*(ph gt 0)
+  set dm_margin = 999
+  set cm_margin = 999
+  foreach net $amp_plot $rst_plot $store_plot
+    setplot $net
+    let tdm_mag = mag(tdm)
+    let tcm_mag = mag(tcm)
+    let tdm_ph = 180 / pi * ph(tdm)
+    let tcm_ph = 180 / pi * ph(tcm)
+    if vecmax(tdm_mag) > 1
+      meas ac dm_f when tdm_mag=1 fall=last
+      meas ac dm_ph find tdm_ph at=$&dm_f
+      let pm = margin(dm_ph)
+      if pm < $dm_margin
+        set dm_margin = "$&pm"
       end
-      if $cm_margin < 900
-        echo "cm_phase_margin_deg = $cm_margin"
+    else
+      echo "$net: no dm unity crossing"
+    end
+    if vecmax(tcm_mag) > 1
+      meas ac cm_f when tcm_mag=1 fall=last
+      meas ac cm_ph find tcm_ph at=$&cm_f
+      let pm = margin(cm_ph)
+      if pm < $cm_margin
+        set cm_margin = "$&pm"
+      end
+    else
+      echo "$net: no cm unity crossing"
+    end
+  end
+  echo "held output common-mode error: amplify $amp_cm_error V, reset $rst_cm_error V, storage $store_cm_error V"
+
+  * no figure unless every held operating point sits within 20 mV of vcm
+  if $amp_cm_error < 0.02
+    if $rst_cm_error < 0.02
+      if $store_cm_error < 0.02
+        if $dm_margin < 900
+          echo "dm_phase_margin_deg = $dm_margin"
+        end
+        if $cm_margin < 900
+          echo "cm_phase_margin_deg = $cm_margin"
+        end
       end
     end
   end
+else
+  echo "no figure: the transient left the output common mode $&amp_cm_tran_error V from vcm"
 end
 .endc
 .end

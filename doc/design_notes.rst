@@ -468,6 +468,54 @@ Simulation time of the extracted core
    the converter configuration; the mdac configuration judges Magic's extraction as
    it is.
 
+Time of the whole check
+   ``make check`` took 41 to 45 minutes on 8 cores against the 30 allowed (fresh
+   clones; 45 min 6 s with both configurations at once, of which the converter
+   configuration's rows took 2339 s). Summed over its runs, ``mdac_gain`` (eight
+   runs, four in each configuration) took 5896 s of wall time, ``comp_threshold``
+   (33 runs) 3863 s, ``adc_dc`` 3564 s, ``ota_loop`` with the layout fault 2812 s,
+   ``offset`` (30 samples) 2200 s, ``redundancy``, ``adc_typ`` and ``clock_edges``
+   about 1660 s each. Three changes:
+
+   * the KLU solver for every deck: ``mdac_gain`` at tt took 537 s in place of
+     720 s (both at once on the same machine) and ``clock_window`` 61 s in place of
+     87 s, with the same figures to 0.005 %. With KLU the first time steps of
+     ``ota_loop`` failed on the extracted core (time step too small), so that deck
+     and ``noise`` keep the older solver;
+   * ``ota_loop`` gives no figure, and runs no held analysis, when its transient
+     leaves the output common mode more than 20 mV from vcm. Under the layout fault
+     the transient leaves it 0.21 V away at tt, and the held operating points that
+     followed fell back to a pseudo-transient (1043 s for the fault's three runs);
+     the fault's tt run now takes 179 s. In the fault-free runs the transient leaves
+     at most 7.9 mV (ss);
+   * the coarse pass of ``comp_threshold`` runs with steps up to 250 ps: the same
+     crossings as with 50 ps (tt), in 45 s instead of 87 s. The fine pass that gives
+     the figures keeps 50 ps.
+
+Offset storage on the extracted core
+   The extracted core read −0.98 to +1.03 LSB at three sigma (``offset``, tt,
+   30 samples) against −0.70 to +0.76 LSB on the schematic. On copies of the
+   extracted deck at tt, a source in series with one gate at a time gave each
+   device's weight: 2 mV on one input device moved the figure by 0.19 LSB, where
+   the step equations without storage give about 2.4 LSB, so the storage loop took
+   the OTA offset down only about twelve times. The aux pair (18.9 µS, about a fortieth of
+   the main gm) has to make up both the OTA's output conductance and the charge that
+   the CMFB's refresh capacitors take from the outputs in each cycle. Weighted by
+   the kit's mismatch coefficients, the largest terms at one sigma are the pfet
+   halves of bank A's loop switches (lvt, 20/0.35, 0.21 LSB each), the input devices
+   (0.13 LSB each), bank A's top-plate pfet (0.07 LSB), and about 0.03 LSB each from
+   the CMFB sinks, the folded current sources and the nfet halves of the loop
+   switches.
+
+   Attempt 1, the aux pair at W = 2 µm in place of 1 µm (30.6 µS, ``ota_loop`` at
+   tt): a 2 mV step on one input device then moves the figure by 0.11 LSB, and
+   ``offset`` reads −0.83 to +0.92 LSB at three sigma (tt, 30 samples, extracted
+   copy with the wider pair). ``noise`` reads 221.8 µV at 85 °C (tt, extracted)
+   against 213.6 µV, within the 250 µV. The residue gain moved by about −0.06 %
+   in both banks (``mdac_gain``, tt, extracted), and trim fingers of 34 µm in place
+   of 31 µm centre it again: −0.315 % (bank A, ss) to +0.328 % (bank B, ff)
+   (``mdac_gain`` at tt, ss and ff, converter configuration, extracted).
+
 Benches
 -------
 

@@ -225,8 +225,9 @@ Findings of the review of the corners, the drawn core and the model
      - Plain offset storage freezes the OTA's wideband noise on the storage
        capacitor at every step.
      - blocker
-     - The auxiliary pair has about a fortieth of the main gm, and 1 pF per side
-       joins the outputs while the offset is stored, which narrows the storage loop.
+     - The auxiliary pair has about a 25th of the main gm (W = 2 µm, L = 4 µm since
+       the core was drawn), and 1 pF per side joins the outputs while the offset is
+       stored, which narrows the storage loop.
        ``noise`` adds the stored term from ``.noise`` of the storage network, scaled
        by the gain from the auxiliary gates to the step output and summed coherently
        over the steps. ``ota_loop`` adds the storage network, broken at the

@@ -425,7 +425,7 @@ proc draw_ota {} {
     ota_tie DUMMY_L
     ota_tie DUMMY_R
     set d [ota_taps TAP_N1A p $d vss]
-    set d [ota_pair MAUXN MAUXP $nlvt $d {fold_p aux_tail n1gl:aux_n} {aux_tail fold_n n1gr:aux_p} w 1 l 4 nf 1]
+    set d [ota_pair MAUXN MAUXP $nlvt $d {fold_p aux_tail n1gl:aux_n} {aux_tail fold_n n1gr:aux_p} w 2 l 4 nf 1]
     set d [ota_pair MSIPN MSINN $nlvt $d {n1sl:vcm n1sl:inp n1gl:reset} {n1sr:inn n1sr:vcm n1gr:reset} w 1 l 0.15 nf 1]
     set d [ota_taps TAP_N1B p $d vss]
     set well [expr {$d + 1.0}]
@@ -1439,7 +1439,7 @@ proc draw_mdac {} {
     # other parasitics take a further 0.3 to 0.5 % off the gain (see the design notes,
     # Drawn core). The fingers, an outn track under sump and an outp track over sumn,
     # each trim_length long, give back the cross-coupling that cancels it.
-    set trim_length 31.0
+    set trim_length 34.0
     set channel_y [expr {max($caps_top, $bank_y + $bank_height) + 1.6}]
     set analog_tracks [dict create outp $channel_y outn [expr {$channel_y + 0.8}] \
         sump [expr {$channel_y + 3.6}] sumn [expr {$channel_y + 4.4}]]
