@@ -90,10 +90,8 @@ cout_low_in out_low_in 0 5f
 set num_threads=1
 save cmp out_high out_low out_high_in out_low_in tap_hi tap_lo vdd i(vrefp)
 
-* coarse pass, 5 mV steps over 240 mV. It only places the fine pass, which starts 6 mV
-* below its crossing, so its steps may reach 250 ps (the same crossings as 50 ps at tt,
-* in half the time)
-tran 250p 3.02u
+* coarse pass, 5 mV steps over 240 mV
+tran 50p 3.02u
 meas tran supply find v(vdd) at=1n
 let half = supply/2
 set half = $&half

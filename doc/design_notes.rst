@@ -144,10 +144,10 @@ Noise of the storage loop
    424 µV at 85 °C (tt, schematic), of which the stored term was 366 µV, because the
    stored level is the same in every step of a conversion and adds up coherently.
    The referred noise falls with the loop bandwidth, not with the gm ratio alone. The
-   auxiliary pair is now lvt devices of W = 1 µm and L = 4 µm at about a fortieth of the
-   main gm, and 1 pF
-   per side (CLOADP, CLOADN) joins the outputs while the offset is stored. ``noise``
-   then reads 228.7 µV at 85 °C (tt, schematic).
+   auxiliary pair became lvt devices of W = 1 µm and L = 4 µm at about a fortieth of
+   the main gm, and 1 pF per side (CLOADP, CLOADN) joins the outputs while the offset
+   is stored. ``noise`` then read 228.7 µV at 85 °C (tt, schematic). The drawn core
+   widened the pair to W = 2 µm (Drawn core, Offset storage on the extracted core).
 
 Refresh capacitors in the clear cycles undid the stored level
    The slow storage loop needs the outputs to keep their stored difference between
@@ -389,7 +389,8 @@ and ss at 1.7 V and −40 °C with res and cap low. Every row was met (schematic
      - 0.63 mV
      - 0.54 mV
 
-The crossing ff, 1.7 V, 85 °C is the own row ``residue_gain_low_supply_hot`` in CI.
+The crossing ff, 1.7 V, 85 °C is the own row ``residue_gain_low_supply_hot`` of the mdac
+configuration in CI, on Magic's extraction of the drawn core.
 
 Drawn core
 ----------
@@ -475,7 +476,12 @@ Time of the whole check
    runs, four in each configuration) took 5896 s of wall time, ``comp_threshold``
    (33 runs) 3863 s, ``adc_dc`` 3564 s, ``ota_loop`` with the layout fault 2812 s,
    ``offset`` (30 samples) 2200 s, ``redundancy``, ``adc_typ`` and ``clock_edges``
-   about 1660 s each. Three changes:
+   about 1660 s each. The machine is busy throughout, so the time follows the sum of
+   the CPU time, most of it in the converter transients and ``mdac_gain`` on the
+   extracted core. The reduced view of ``make extracted`` (Simulation time of the
+   extracted core) was the first attempt.
+
+   Attempt 2:
 
    * the KLU solver for every deck: ``mdac_gain`` at tt took 537 s in place of
      720 s (both at once on the same machine) and ``clock_window`` 61 s in place of
@@ -488,9 +494,19 @@ Time of the whole check
      followed fell back to a pseudo-transient (1043 s for the fault's three runs);
      the fault's tt run now takes 179 s. In the fault-free runs the transient leaves
      at most 7.9 mV (ss);
-   * the coarse pass of ``comp_threshold`` runs with steps up to 250 ps: the same
-     crossings as with 50 ps (tt), in 45 s instead of 87 s. The fine pass that gives
-     the figures keeps 50 ps.
+   * a coarse pass of ``comp_threshold`` with steps up to 250 ps found the same
+     crossings as with 50 ps at tt in half the time, but at ff and in 14 of the 30
+     mismatch samples it found false crossings, so the fine pass missed its trip
+     points and the thresholds gave no value. The coarse pass keeps 50 ps.
+
+   ``make check`` then took 38 min 49 s (fresh clone, with the 250 ps pass). The
+   faults of the mdac configuration took 303 s in place of 1043 s, and ``adc_typ``
+   ran about 2100 s of wall time while the machine was full.
+
+   Attempt 3, no run made twice: the crossing ff, 1.7 V, 85 °C is held only by the
+   mdac configuration, on Magic's extraction, and that configuration runs
+   ``cmfb_stability`` at tt for its layout fault, while the converter configuration
+   holds the row at every corner.
 
 Offset storage on the extracted core
    The extracted core read −0.98 to +1.03 LSB at three sigma (``offset``, tt,

@@ -152,7 +152,8 @@ the circuit or of a bench that every row passed over.
        MPCN are 200/1. ``mdac_gain`` prints the worst error of ±0.3 and ±0.4 V per
        side, of codes 00, 01 and 10 and of the DAC path.
      - ``residue_gain`` at tt, ss and ff; the own row ``residue_gain_low_supply_hot``
-       (ff, 1.7 V, vcm 0.85 V); the own row ``ota_gain_swing`` at ff.
+       (ff, 1.7 V, vcm 0.85 V) of the mdac configuration; the own row
+       ``ota_gain_swing`` at ff.
    * - R11
      - The OTA offset divided by β gave a converter offset of about 7 LSB at 3σ.
      - blocker

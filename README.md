@@ -44,13 +44,13 @@ fresh clone (`signoff run` on `signoff/dacyc.toml` and `signoff/mdac.toml`).
 | typical_codes | at most 4 LSB | 1 LSB | adc_typ, tt | extracted | met |
 | redundancy | at most 3 LSB | 1 LSB | redundancy, tt and ss | extracted | met |
 | power | at most 1.7 mW | 0.440 mW | adc_typ, tt | extracted | met |
-| residue_gain | within ±0.2 % | −0.331 % to +0.327 % | mdac_gain, both banks, tt, ss and ff (mdac configuration) | extracted | open |
+| residue_gain | within ±0.2 % | −0.327 % to +0.335 % | mdac_gain, both banks, tt, ss and ff (mdac configuration) | extracted | open |
 | threshold_high | within ±80 mV, 3σ | −31.9 to +36.7 mV | comp_threshold, 30 samples, tt | schematic | met |
 | threshold_low | within ±80 mV, 3σ | −31.2 to +28.2 mV | comp_threshold, 30 samples, tt | schematic | met |
-| noise | at most 250 µV | 213.6 µV | noise, tt at 27 and 85 °C | extracted | met |
+| noise | at most 250 µV | 221.9 µV | noise, tt at 27 and 85 °C | extracted | met |
 | loop_stability | at least 60° | 79.6° | ota_loop, amplify, reset and storage networks, tt, ss and ff | extracted | met |
 | cmfb_stability | at least 45° | 87.0° | ota_loop, tt, ss and ff | extracted | met |
-| startup | at most 20 mV | 7.1 mV | startup, tt, ss and ff | extracted | met |
+| startup | at most 20 mV | 9.2 mV | startup, tt, ss and ff | extracted | met |
 | logic_failures | 0 | 0 | logic (Icarus) | none | met |
 | logic_compared | at least 1000 | 1222 | logic (Icarus) | none | met |
 | logic_reset | 0 | 0 | logic (Icarus) | none | met |
@@ -67,9 +67,9 @@ The project's own rows, which hold the plan's budgets:
 
 | Own row | Limit | Figure | Run | Netlist | Status |
 |---|---|---|---|---|---|
-| residue_gain_low_supply_hot | within ±0.2 % | +0.268 % | mdac_gain, ff at 1.7 V, vcm 0.85 V (mdac configuration) | extracted | open |
-| mdac_offset | within ±1 LSB, 3σ | −0.98 to +1.03 LSB | offset, 30 samples, tt | extracted | open |
-| ota_gain_swing | at least 67 dB | 67.6 dB | ota_gain, ff | extracted | met |
+| residue_gain_low_supply_hot | within ±0.2 % | +0.273 % | mdac_gain, ff at 1.7 V, vcm 0.85 V (mdac configuration) | extracted | open |
+| mdac_offset | within ±1 LSB, 3σ | −0.83 to +0.92 LSB | offset, 30 samples, tt | extracted | met |
+| ota_gain_swing | at least 67 dB | 67.7 dB | ota_gain, ff | extracted | met |
 | threshold errors without mismatch, both paths | within ±20 mV | −4.25 to +4.25 mV | comp_threshold, ss and ff | schematic | met |
 | decision_time | at most 2.0 ns | 1.52 ns | comp_threshold, ss | schematic | met |
 | ladder_tap_settling | at most 1 mV | 0.78 mV | comp_threshold, ff | schematic | met |
