@@ -506,7 +506,13 @@ Time of the whole check
    Attempt 3, no run made twice: the crossing ff, 1.7 V, 85 °C is held only by the
    mdac configuration, on Magic's extraction, and that configuration runs
    ``cmfb_stability`` at tt for its layout fault, while the converter configuration
-   holds the row at every corner.
+   holds the row at every corner. ``make check`` then took 38 min 52 s (fresh clone,
+   294 minutes of CPU time), so the saving went into the other runs' share of the
+   machine. ``adc_typ`` ran 2032 s of wall time, and the 30 samples of ``offset``
+   came last. The converter transients on the extracted core (``adc_dc`` at three
+   corners, ``redundancy`` at three, ``adc_typ``) hold most of the CPU time, so the
+   check stays over 30 minutes on this machine until a conversion costs less, and
+   the overrun stands in the pending list.
 
 Offset storage on the extracted core
    The extracted core read −0.98 to +1.03 LSB at three sigma (``offset``, tt,

@@ -78,17 +78,15 @@ The project's own rows, which hold the plan's budgets:
 | clock_window | at least 75 ns | 78.7 ns | clock_window, 53 % clk, first cycle, tt | extracted | met |
 | switch_loop, switch_dac, switch_input | at most 1, 1 and 2 kΩ | 858, 858 and 1555 Ω | switch_ron, ss | extracted | met |
 
-That `make check` took 41 minutes 14 seconds on 8 cores (313 minutes of CPU time),
-against the 30 minutes allowed; the overrun stands in `signoff/pending` under `ci-time`.
-A second fresh-clone run took 41 minutes 6 seconds and stopped adc_typ at signoff's
-30-minute time-out, which the configuration now raises to 60 minutes for that bench; no
-full run has been made since that change.
-One conversion takes 78 s of CPU time on the extracted core as signoff extracts it
-(adc_typ at tt, 1370 s for 35 µs of transient) and 36.7 s on the schematic, against the
-plan's 30 s. The converter benches simulate the view that `make extracted` writes,
-which merges the extracted fingers and takes couplings under 0.1 fF to ground; it cut
-`mdac_gain` at tt from 382 s to 256 s of CPU time and moved its figures by at most
-0.006 %. Outside CI, `make mismatch` (30 samples of adc_dc at tt) and `make crossings`
+`make check` took 38 minutes 52 seconds on 8 cores in a fresh clone (294 minutes of CPU
+time), against the 30 minutes allowed; the overrun stands in `signoff/pending` under
+`ci-time`, with three attempts in the design notes. One conversion takes about 76 s of CPU
+time on the extracted core (adc_typ at tt, 1328 s for 35 µs with seven other runs on the
+machine) and 36.7 s on the schematic, against the plan's 30 s. The converter benches
+simulate the view that `make extracted` writes, which merges the extracted fingers and
+takes couplings under 0.1 fF to ground; it cut `mdac_gain` at tt from 382 s to 256 s of
+CPU time and moved its figures by at most 0.006 %. The KLU solver cut it by a further
+quarter. Outside CI, `make mismatch` (30 samples of adc_dc at tt) and `make crossings`
 (each block's shortest bench at the four crossings of the ranges) are recorded in the
 design notes, under Mismatch and Crossings, from the schematic before the core was drawn.
 
@@ -128,7 +126,7 @@ self-checking logic bench runs in Icarus.
 | `layout/` | `mdac.tcl`, the Magic script that draws the core from the kit's device generators |
 | `logic/` | the control logic, its Verilator wrapper and its self-checking bench |
 | `benches/` | ngspice decks of every row |
-| `scripts/` | code-error and mismatch measurements in Tcl, the reduction of the extracted core, the layout picture |
+| `scripts/` | code-error, mismatch, three-parameter sine-fit and histogram DNL/INL measurements in Tcl, the reduction of the extracted core, the layout picture |
 | `signoff/` | the configurations of the converter (`dacyc.toml`) and the drawn core (`mdac.toml`), the locked limits and the pending list; `signoff/extra/` holds the configurations of `make mismatch` and `make crossings` |
 | `tests/` | own tests of the measurements, test inputs in `tests/cases/`, planted faults in `tests/faults/` |
 | `doc/` | design review and design notes |
