@@ -508,7 +508,9 @@ Time of the whole check
    ``cmfb_stability`` at tt for its layout fault, while the converter configuration
    holds the row at every corner. ``make check`` then took 38 min 52 s (fresh clone,
    294 minutes of CPU time), so the saving went into the other runs' share of the
-   machine. ``adc_typ`` ran 2032 s of wall time, and the 30 samples of ``offset``
+   machine. A second fresh clone of the same sources, with the two measurement
+   scripts' tests added, took 30 min 17 s and 215 minutes of CPU time, so the
+   machine's own speed moves the figure by a third. ``adc_typ`` ran 2032 s of wall time, and the 30 samples of ``offset``
    came last. The converter transients on the extracted core (``adc_dc`` at three
    corners, ``redundancy`` at three, ``adc_typ``) hold most of the CPU time, so the
    check stays over 30 minutes on this machine until a conversion costs less, and

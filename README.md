@@ -78,9 +78,10 @@ The project's own rows, which hold the plan's budgets:
 | clock_window | at least 75 ns | 78.7 ns | clock_window, 53 % clk, first cycle, tt | extracted | met |
 | switch_loop, switch_dac, switch_input | at most 1, 1 and 2 kΩ | 858, 858 and 1555 Ω | switch_ron, ss | extracted | met |
 
-`make check` took 38 minutes 52 seconds on 8 cores in a fresh clone (294 minutes of CPU
-time), against the 30 minutes allowed; the overrun stands in `signoff/pending` under
-`ci-time`, with three attempts in the design notes. One conversion takes about 76 s of CPU
+`make check` took 38 minutes 52 seconds and 30 minutes 17 seconds on 8 cores in two fresh
+clones of the same sources (294 and 215 minutes of CPU time), against the 30 minutes
+allowed; the overrun stands in `signoff/pending` under `ci-time`, with three attempts in
+the design notes. One conversion takes about 76 s of CPU
 time on the extracted core (adc_typ at tt, 1328 s for 35 µs with seven other runs on the
 machine) and 36.7 s on the schematic, against the plan's 30 s. The converter benches
 simulate the view that `make extracted` writes, which merges the extracted fingers and
