@@ -126,6 +126,8 @@ self-checking logic bench runs in Icarus.
 | `spice/` | the levels above the leaves: mdac (two banks and the OTA) and dacyc |
 | `layout/` | `mdac.tcl`, the Magic script that draws the core from the kit's device generators |
 | `logic/` | the control logic, its Verilator wrapper and its self-checking bench |
+| `model/` | the real-number model, a first cut not yet run by the check |
+| `flow/` | the OpenROAD flow of the control logic on sky130hd, not yet run by the check |
 | `benches/` | ngspice decks of every row |
 | `scripts/` | code-error, mismatch, three-parameter sine-fit and histogram DNL/INL measurements in Tcl, the reduction of the extracted core, the layout picture |
 | `signoff/` | the configurations of the converter (`dacyc.toml`) and the drawn core (`mdac.toml`), the locked limits and the pending list; `signoff/extra/` holds the configurations of `make mismatch` and `make crossings` |
