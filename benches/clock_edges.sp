@@ -47,10 +47,15 @@ vclock_supply_l vdd vdd_clock_l 0
 xcore_l l_inp l_inn l_outp l_outn vrefp vrefn vcm l_phi1 l_phi1_b l_phi2 l_phi2_b l_phi2e l_phi2e_b
 + 0 0 vdd 0 0 vdd vdd 0 mdac
 xladder_l vrefp vrefn l_tap_hi l_tap_lo 0 ladder
-xcmp_high_l l_inp l_inn l_outp l_outn 0 l_tap_hi l_tap_lo l_cmp l_cmp_high vdd 0 comparator
-xcmp_low_l l_inp l_inn l_outp l_outn 0 l_tap_lo l_tap_hi l_cmp l_cmp_low vdd 0 comparator
-rinp_l vcm l_inp 50
-rinn_l vcm l_inn 50
+* the second pair of comparators looks at the input, as in the first step, with 0.4 V
+* differential on it, above both thresholds, so both outputs are high after each
+* decision and are cleared in the reset half that starts at the clk fall
+xcmp_high_l l_inp l_inn l_outp l_outn vdd l_tap_hi l_tap_lo l_cmp l_cmp_high vdd 0 comparator
+xcmp_low_l l_inp l_inn l_outp l_outn vdd l_tap_lo l_tap_hi l_cmp l_cmp_low vdd 0 comparator
+vinp_l inp_l_source 0 {vcm+0.2}
+vinn_l inn_l_source 0 {vcm-0.2}
+rinp_l inp_l_source l_inp 50
+rinn_l inn_l_source l_inn 50
 cinp_l l_inp 0 200f
 cinn_l l_inn 0 200f
 ccmp_high_l l_cmp_high 0 20f
@@ -59,6 +64,7 @@ ccmp_low_l l_cmp_low 0 20f
 .control
 set num_threads=1
 save clk_short clk_long s_phi1 s_phi2 s_phi2e s_cmp l_phi1 l_phi2 l_phi2e l_cmp vdd
+save l_cmp_high l_cmp_low
 save xcore_s.xbank_a.top_vcm_on xcore_s.xbank_a.top_vcm_on_b
 save xcore_l.xbank_a.top_vcm_on xcore_l.xbank_a.top_vcm_on_b
 save i(vclock_supply_s) i(vclock_supply_l)
@@ -84,6 +90,14 @@ meas tran l_gap12 trig v(l_phi1) val=$&half fall=1 td=$&t_long targ v(l_phi2) va
 meas tran l_gap21 trig v(l_phi2) val=$&half fall=1 td=$&t_long targ v(l_phi1) val=$&half rise=1 td=$&t_long
 meas tran l_lead trig v(l_cmp) val=$&half rise=1 td=$&t_long targ v(l_phi2) val=$&half fall=1 td=$&t_long
 
+* the logic captures the first step's code at this clk fall, and the comparators in input
+* mode clear their outputs in the reset half that it starts; both outputs must be high
+* before the fall, or no value is printed
+meas tran l_high_before find v(l_cmp_high) at=$&t_long
+meas tran l_low_before find v(l_cmp_low) at=$&t_long
+meas tran l_high_reset trig v(clk_long) val=$&half fall=1 td=$&t_long targ v(l_cmp_high) val=$&half fall=1 td=$&t_long
+meas tran l_low_reset trig v(clk_long) val=$&half fall=1 td=$&t_long targ v(l_cmp_low) val=$&half fall=1 td=$&t_long
+
 * the sampling bank's top-plate switch is off once both of its gates are past half supply
 meas tran s_pfet_off trig v(xcore_s.xbank_a.top_vcm_on_b) val=$&half rise=1 td=$&t_short targ v(s_cmp) val=$&half rise=1 td=$&t_short
 meas tran s_nfet_off trig v(xcore_s.xbank_a.top_vcm_on) val=$&half fall=1 td=$&t_short targ v(s_cmp) val=$&half rise=1 td=$&t_short
@@ -103,6 +117,7 @@ let phi2_delay_ns = 1e9*smaller(s_delay, l_delay)
 let cmp_lead_ns = 1e9*smaller(s_lead, l_lead)
 let cmp_after_phi2e_ns = 1e9*smaller(smaller(s_pfet_off, s_nfet_off), smaller(l_pfet_off, l_nfet_off))
 let cmp_after_clk_ns = 1e9*s_cmp_hold
+let cmp_reset_ns = 1e9*smaller(l_high_reset, l_low_reset)
 let power_uw = 1e6*i_avg*supply/2
 
 echo "window_min_ns = $&window_min_ns"
@@ -112,6 +127,11 @@ echo "phi2_delay_ns = $&phi2_delay_ns"
 echo "cmp_lead_ns = $&cmp_lead_ns"
 echo "cmp_after_phi2e_ns = $&cmp_after_phi2e_ns"
 echo "cmp_after_clk_ns = $&cmp_after_clk_ns"
+if l_high_before > half and l_low_before > half
+  echo "cmp_reset_ns = $&cmp_reset_ns"
+else
+  echo "clock_edges: a comparator output in input mode was low before the clk fall, no reset delay"
+end
 echo "power_uw = $&power_uw"
 .endc
 

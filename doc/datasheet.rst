@@ -184,7 +184,8 @@ Performance
      - mdac_gain, tt, ss and ff, both banks, bank A from the input and from the OTA
        output
      - extracted
-   * - Converter offset left by the offset storage, 3σ of 30 samples
+   * - Offset of steps 1 to 3 after the offset storage, referred to the input (the
+       later steps add about an eighth), 3σ of 30 samples
      - within ±1 LSB
      - −0.83 to +0.92 LSB
      - offset, tt
@@ -260,6 +261,14 @@ Control logic
 The control logic is routed with the stock OpenROAD flow on the sky130hd library. Every
 output is constrained to 3 ns from the ``clk`` pin, clock tree included, with a 5 %
 derate. Setup is timed at ss_n40C_1v60 and hold at ff_n40C_1v95.
+
+The logic captures d1 at the clk fall at which the comparators, looking at the input,
+start to reset, so the clock insertion to the capturing flops plus their hold time must
+stay below the comparators' reset delay from ``clk`` to the first comparator output,
+both at half supply, of 0.394 ns at ff (0.511 ns at tt, 0.700 ns at ss; ``clock_edges``,
+extracted core with the clock generator and comparators on their schematics), which the
+constraints give ``cmp_high`` and ``cmp_low`` as a minimum delay of 0.39 ns from the
+falling edge.
 
 .. list-table::
    :header-rows: 1

@@ -24,6 +24,24 @@ vlnggen names its library after the first ``.v`` file
    With SystemVerilog sources only, the library came out as ``.so``. The Makefile
    builds in its own folder and renames the result.
 
+Control logic
+-------------
+
+Capture of the first step's code
+   The constraints timed ``cmp_high`` and ``cmp_low`` from the rising clk edge alone,
+   on the view that the comparators resolve after clk rises and hold the decision
+   through the fall that samples it. Their latches hold it in steps 2 to 9, but in the
+   first step the comparators look at the input and clear both outputs in the reset
+   half that starts at the clk fall at which the logic captures d1. A block routed with
+   a deeper clock tree could therefore pass the constraints and capture d1 as 00. The
+   outputs fall 0.394 ns after clk at ff, 0.511 ns at tt and 0.700 ns at ss
+   (``clock_edges``, ``cmp_reset_ns``, extracted core with the clock generator and
+   comparators on their schematics), and 0.423 ns at ff with −40 °C (``signoff sim
+   signoff/dacyc.toml clock_edges --corner ff --at temp=-40``), so the hot fast corner
+   is the fastest. The constraints now give both inputs a minimum delay of 0.39 ns from
+   the falling edge, and the own row ``cmp_reset`` holds the comparators to it. The
+   flow still reads a hold slack of 0.251 ns and a setup slack of 0.456 ns (``flow``).
+
 OTA
 ---
 
@@ -588,9 +606,10 @@ Second core layout held back
 
    A whole check of the converter with that layout and today's OTA read a residue
    gain of −0.389 % to −0.289 % (``mdac_gain``, tt, ss and ff, converter
-   configuration, extracted), −0.361 % at ff, 1.7 V, 85 °C (mdac configuration), a
-   converter offset of −0.70 to +1.17 LSB at three sigma against ±1 LSB (``offset``,
-   30 samples, tt, extracted), and a model SFDR of 62.95 dB and INL of 1.13 LSB at ss.
+   configuration, extracted), −0.361 % at ff, 1.7 V, 85 °C (mdac configuration), an
+   offset of steps 1 to 3, referred to the input, of −0.70 to +1.17 LSB at three sigma
+   against ±1 LSB (``offset``, 30 samples, tt, extracted), and a model SFDR of
+   62.95 dB and INL of 1.13 LSB at ss.
    Without the trim fingers the whole finite-gain error of today's OTA shows, so the
    spread is narrower but the mean lies near −0.34 %, and the offset row no longer
    holds. The layout therefore waits for the boosted OTA (``ota_boost``), which

@@ -51,7 +51,8 @@ Findings of the first review
      - major
      - Offset storage in the OTA, at most 0.5 mV at 3σ. It is stored in the clear
        cycles rather than in every φ1 reset (R11, R17).
-     - The own row ``mdac_offset`` (30 samples at tt) and ``make mismatch``.
+     - The own row ``mdac_offset`` (steps 1 to 3, 30 samples at tt) and ``make
+       mismatch``.
    * - R5
      - The ladder current through 100 Ω of reference source moves the DAC level by
        2.3 LSB.
@@ -162,7 +163,7 @@ the circuit or of a bench that every row passed over.
      - blocker
      - An auxiliary input pair stores the offset in the φ2 halves of the clear
        cycles and holds it through the nine steps.
-     - The own row ``mdac_offset`` (30 samples at tt) in CI; ``make mismatch``
+     - The own row ``mdac_offset`` (steps 1 to 3, 30 samples at tt) in CI; ``make mismatch``
        (30 samples of ``adc_dc`` at tt) recorded in the design notes.
    * - R12
      - The comparators kicked the OTA output before the sampling bank's top-plate
@@ -405,4 +406,23 @@ R27, R28 and R30 to R34 are mended in this release.
      - Not in the product: the second layout has plain cell names, parts placed
        beside each other, a guard ring and supplies from both sides, but its bank
        still places from tables and the CMFB capacitors have no dummies (design notes, Drawn core, Second core layout held back).
+
+Findings of the review of the constraints
+-----------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 28 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R37
+     - d1 is captured at the clk fall where input-mode comparators start to reset;
+       the constraints timed them from the rise alone.
+     - major
+     - A minimum input delay from the fall, the comparators' reset delay.
+     - ``flow``; the own row ``cmp_reset``.
 

@@ -70,11 +70,12 @@ The project's own rows, which hold the plan's budgets:
 | Own row | Limit | Figure | Run | Netlist | Status |
 |---|---|---|---|---|---|
 | residue_gain_low_supply_hot | within ±0.2 % | +0.190 % | mdac_gain, ff at 1.7 V, vcm 0.85 V (mdac configuration) | extracted | open: met on the extracted core, but the bench's clock generator, ladder and comparators have no layout |
-| mdac_offset | within ±1 LSB, 3σ | −0.83 to +0.92 LSB | offset, 30 samples, tt | extracted | met |
+| mdac_offset | within ±1 LSB, 3σ | −0.83 to +0.92 LSB, the offset of steps 1 to 3 after the offset storage, referred to the input (the later steps add about an eighth) | offset, 30 samples, tt | extracted | met |
 | ota_gain_swing | at least 67 dB | 67.7 dB | ota_gain, ff | extracted | met |
 | threshold errors without mismatch, both paths | within ±20 mV | −4.25 to +4.25 mV | comp_threshold, ss and ff | schematic | met |
 | decision_time | at most 2.0 ns | 1.52 ns | comp_threshold, ss | schematic | met |
 | ladder_tap_settling | at most 1 mV | 0.78 mV | comp_threshold, ff | schematic | met |
+| cmp_reset | at least 0.39 ns, the constraints' minimum delay of `cmp_high` and `cmp_low` from the clk fall | 0.394 ns | clock_edges, clk fall to the first comparator output falling in input mode, ff (0.511 at tt, 0.700 at ss) | extracted | met |
 | cmp_after_freeze | at least 0 ns | 0.54 ns | clock_edges, at the top-plate switch gates in the mdac, tt, ss and ff | extracted | met |
 | amplify_time | at most 75.5 ns | 74.75 ns | mdac_gain, ff (74.63 at tt, 74.60 at ss) | extracted | met |
 | amplify_window | at least 75 ns | 78.6 ns | clock_edges, 47 % and 53 % clk, tt, ss and ff | extracted | met |
