@@ -36,9 +36,9 @@ Capture of the first step's code
    a deeper clock tree could therefore pass the constraints and capture d1 as 00. The
    outputs fall 0.394 ns after clk at ff, 0.511 ns at tt and 0.700 ns at ss
    (``clock_edges``, ``cmp_reset_ns``, extracted core with the clock generator and
-   comparators on their schematics), and 0.423 ns at ff with −40 °C (``signoff sim
-   signoff/dacyc.toml clock_edges --corner ff --at temp=-40``), so the hot fast corner
-   is the fastest. The constraints now give both inputs a minimum delay of 0.39 ns from
+   comparators on their schematics), and 0.423 ns at ff with −40 °C on the same
+   netlists (``signoff sim signoff/dacyc.toml clock_edges --corner ff --at
+   temp=-40``), so the hot fast corner is the fastest. The constraints now give both inputs a minimum delay of 0.39 ns from
    the falling edge, and the own row ``cmp_reset`` holds the comparators to it. The
    flow still reads a hold slack of 0.251 ns and a setup slack of 0.456 ns (``flow``).
 
